@@ -1,0 +1,144 @@
+..
+   ----------------------------------------------------------------------------
+   design_review.rst  Findings against the stage plan and their cover
+   ----------------------------------------------------------------------------
+
+=========================
+valor-stage design review
+=========================
+
+1. Plan review
+==============
+
+The plan was reviewed before any circuit work by reviewers who had only the
+requirements and the plan. Each finding below names a failing case that was
+worked through the plan, the fix taken into the design, and the test or run
+that covers it. "Not yet run" means that no run covers the finding so far.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 36 30 30
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR1
+     - high
+     - Power-down at ff_hot with the phases running: switch drivers,
+       comparators, decode and counter keep toggling, about 175 µA against
+       2 µA.
+     - PD is synchronised, PD_SYNC gates every phase in vs_clocks and the
+       counter is clock-gated, so only the two synchroniser flops toggle.
+     - wake bench, pd_current_ua with all three phases running at 2.5 MHz
+       (in CI at every corner, the row at ff_hot)
+   * - DR2
+     - high
+     - Four-input StrongARM at ss_cold with the input common mode at 0.85 V:
+       the +375 mV threshold moves by up to 94 mV.
+     - Each comparator samples the input on two 100 fF capacitors at the P1E
+       fall, so a two-input StrongARM sees one common mode.
+     - offset bench at input common modes 0.85 V and 0.95 V at ss_cold and
+       ff_hot, run once outside CI (section 3)
+   * - DR3
+     - high
+     - The OTA is open loop during PH1, so any offset drives it to a rail and
+       PH2 starts with a 1.8 V step.
+     - OTA outputs shorted to VCM while P1 or OTARST is high (RST).
+     - stage bench, ph2_start_mv at every corner
+   * - DR4
+     - high
+     - Settling at ff_hot: gm falls by about 0.7 at 85 C and the response
+       rings at 60° phase margin.
+     - GBW of at least 45 MHz at 85 C, phase margin designed for 65°.
+     - loop bench, gbw_mhz and pm_deg at every corner; stage bench at ff_hot
+   * - DR5
+     - medium
+     - 68 dB of OTA gain leaves 0.26 mV at full scale against a 0.25 mV share.
+     - Gain of at least 70 dB over ±0.3 V a side at every corner.
+     - loop bench, DC gain at +0.6 V and -0.6 V differential output
+   * - DR6
+     - medium
+     - Noise at ff_hot with low MIM: 147 µV against 150 µV, over the limit if
+       the summing-node parasitic exceeds 160 fF.
+     - OTA share held to 75 µV; kT/C taken from the Cs and Cp of the netlist
+       at the corner.
+     - noise bench, noise_uv with the cs_ff and cp_ff that it used
+   * - DR7
+     - medium
+     - Outer comparators of a four-input StrongARM have unequal pair gm, so
+       the offset sigma is 9.7 to 11.4 mV against 12 mV.
+     - Two-input StrongARM after the switched-capacitor input, input pair
+       W·L of at least 1 µm².
+     - offset bench, 40 mismatch samples of the +375 mV comparator
+   * - DR8
+     - low
+     - The MDAC tracks with τ up to 5 ns while the comparators saw the pins
+       directly: 23.6 mV of skew at a full-scale 1.25 MHz input.
+     - Comparators sample at the P1E fall like the MDAC; LVT transmission
+       gates and an LVT top-plate switch give τ of about 1.5 ns at ss_cold.
+     - not yet run (the model run of a 1.25 MHz sine needs the model)
+   * - DR9
+     - low
+     - Power-up with PD low leaves the sequencer flops in arbitrary states,
+       and READY can rise before the bias settles.
+     - PD must be high while VDD ramps (datasheet), and PD sets the
+       synchroniser asynchronously.
+     - bias bench supply ramp with PD high; sequencer bench
+   * - DR10
+     - medium
+     - CI time: 15 whole-stage transients fit 30 minutes on 8 cores only
+       while one run stays under about 12 CPU-minutes.
+     - Stage run held under 8 CPU-minutes with 32 levels; circuit faults
+       aimed at short benches.
+     - CPU time of the stage bench and CI wall time in the README
+
+2. Second review
+================
+
+A second reading of the plan found three more cases. Each was checked on the
+design as built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 36 30 30
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R2-1
+     - high
+     - PD acts only after two PH1 edges. PD falling before two edges after
+       power-up leaves READY in a random state, PD raised with the phases
+       stopped never gates the stage, and a 200 ns PD pulse collapses the
+       bias without restarting the count.
+     - PD sets both synchroniser flops asynchronously and PD_SYNC clears the
+       counter and READY asynchronously.
+     - sequencer bench, one case each
+   * - R2-2
+     - high
+     - The gate parasitic Cp of a comparator charges to the tap voltage while
+       the gate-side plates hold the taps, so the trip point becomes
+       VTAP·(1 + Cp/Cs) and the ±375 mV thresholds move outward by about
+       37 mV.
+     - The gate-side plates are held at VCM while P1E is high and the
+       input-side plates move from the input to the taps, so the trip point
+       is VTAP for any Cp.
+     - offset bench, comparator_threshold row (trip point against the taps
+       without mismatch)
+   * - R2-3
+     - medium
+     - A power-down current taken from VDD alone misses a ladder or OTA path
+       fed from VREFP, VREFN or VCM.
+     - pd_current_ua is the sum of the current magnitudes at VDD, VREFP,
+       VREFN and VCM, leaving out only IBIAS.
+     - wake bench; measurement test pd-current-reference
+
+3. Crossings
+============
+
+Not yet run. Each block's shortest bench is to be run once at ss, 85 C and
+1.71 V and at ff, -20 C and 1.71 V before the corners count as closed.

@@ -1,0 +1,66 @@
+*------------------------------------------------------------------------------
+* vs_bias.spice  Cascode bias generator gated by power-down
+*------------------------------------------------------------------------------
+* The 10 uA reference flows into XMR whatever PD is. Every branch below it is
+* fed from NG, which is cut from the reference and grounded while PD is high,
+* and each output is then clamped to the rail that turns its devices off.
+* NREF is the reference gate seen through a poly resistor, for the CMFB.
+* There is no loop to start: once NG is live, XMA turns on and the other
+* branches follow from PB and NB.
+
+.subckt vs_bias IBIAS PD NREF NB NC PB PC VDD VSS
+
+*==============================================================================
+* Reference device and its export
+*==============================================================================
+XMR   IBIAS IBIAS VSS  VSS sky130_fd_pr__nfet_01v8 w=2.5 l=2   ad=0.73 as=0.73 pd=5.58  ps=5.58  ; 10 uA unit, copied by the OTA sinks
+XRREF IBIAS NREF  VSS      sky130_fd_pr__res_high_po_0p35 l=20            ; about 20 k, separates the pin from the CMFB line
+
+*==============================================================================
+* Power-down gating of the mirror gate line
+*==============================================================================
+XMIA  PDB   PD    VSS  VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 ; local complement
+XMIB  PDB   PD    VDD  VDD sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; light load
+XMGN  NG    PDB   IBIAS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; TG onto the gate line
+XMGP  NG    PD    IBIAS VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; p half
+XMGZ  NG    PD    VSS  VSS sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; grounds NG in power-down
+
+*==============================================================================
+* PB: p source gate
+*==============================================================================
+XMA   PB    NG    VSS  VSS sky130_fd_pr__nfet_01v8 w=5   l=2   ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 2 x the reference, 20 uA
+XMPB  PB    PB    VDD  VDD sky130_fd_pr__pfet_01v8 w=16  l=2   ad=4.64 as=4.64 pd=32.58 ps=32.58 ; OTA source density (w=80 for 100 uA)
+XMPZ  PB    PDB   VDD  VDD sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; pulls PB to VDD in power-down
+
+*==============================================================================
+* NB: tail gate
+*==============================================================================
+XMB   NB    PB    VDD  VDD sky130_fd_pr__pfet_01v8 w=8   l=2   ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 10 uA
+XMNB  NB    NB    VSS  VSS sky130_fd_pr__nfet_01v8 w=7   l=2   ad=2.03 as=2.03 pd=14.58 ps=14.58 ; tail unit, a twelfth of XM0
+XMNZ  NB    PD    VSS  VSS sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; grounds NB in power-down
+
+*==============================================================================
+* NC: n cascode gate
+*==============================================================================
+XMC   NC    PB    VDD  VDD sky130_fd_pr__pfet_01v8 w=8   l=2   ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 10 uA
+XMCD  NC    NC    VSS  VSS sky130_fd_pr__nfet_01v8 w=1.6 l=4   ad=0.46 as=0.46 pd=3.78 ps=3.78 ; long diode, leaves the OTA sinks about 0.1 V above vdsat
+XMCZ  NC    PD    VSS  VSS sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; grounds NC in power-down, cuts the OTA sink path
+
+*==============================================================================
+* PC: p cascode gate
+*==============================================================================
+XMD   PC    NB    VSS  VSS sky130_fd_pr__nfet_01v8 w=7   l=2   ad=2.03 as=2.03 pd=14.58 ps=14.58 ; tail unit, low vdsat because PC is near 0.25 V at ss_cold
+XMDD  PC    PC    VDD  VDD sky130_fd_pr__pfet_01v8 w=1   l=1   ad=0.29 as=0.29 pd=2.58 ps=2.58 ; narrow diode, its extra drop is the p source headroom
+XMDZ  PC    PDB   VDD  VDD sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; pulls PC to VDD in power-down
+
+*==============================================================================
+* Wire estimates
+*==============================================================================
+CWNG  NG    VSS 3f
+CWPB  PB    VSS 20f
+CWNB  NB    VSS 10f
+CWNC  NC    VSS 10f
+CWPC  PC    VSS 10f
+CWREF NREF  VSS 10f
+
+.ends vs_bias

@@ -1,0 +1,117 @@
+*------------------------------------------------------------------------------
+* vs_comparator.spice  Switched-capacitor StrongARM comparator with SR latch
+*------------------------------------------------------------------------------
+
+.subckt vs_comparator INP INN TAPP TAPN VCM P1E CS STRB OUT VDD VSS
+
+*------------------------------------------------------------------------------
+* Local switch controls
+*------------------------------------------------------------------------------
+xp1eb   P1E   VSS VSS VDD VDD p1eb  sky130_fd_sc_hd__inv_1
+
+* Track and tap enables
+* A cross-coupled NOR pair keeps the track and tap gates of each input plate
+* from overlapping on either CS edge. Each NOR waits for the far end of the
+* other enable's inverter pair, so the PMOS half is open as well.
+xcsb    CS    VSS VSS VDD VDD csb   sky130_fd_sc_hd__inv_1
+xtrk    csb   tapd  VSS VSS VDD VDD trk  sky130_fd_sc_hd__nor2_1
+xtap    CS    trkd  VSS VSS VDD VDD tap  sky130_fd_sc_hd__nor2_1
+xtrkb   trk   VSS VSS VDD VDD trkb  sky130_fd_sc_hd__inv_1
+xtrkd   trkb  VSS VSS VDD VDD trkd  sky130_fd_sc_hd__inv_1
+xtapb   tap   VSS VSS VDD VDD tapb  sky130_fd_sc_hd__inv_1
+xtapd   tapb  VSS VSS VDD VDD tapd  sky130_fd_sc_hd__inv_1
+
+*------------------------------------------------------------------------------
+* Sampling network
+*------------------------------------------------------------------------------
+
+* Input-side plates
+* The two plates sit at different voltages (up to 1.09 V against 0.71 V on
+* the outer comparators), so any difference in the impedance behind them
+* turns common-mode kickback into offset. PMOS three times the NMOS makes each
+* gate's resistance symmetric about 0.9 V (4.6 kohm peak, 2.3 kohm at 0.8 V
+* and at 1.1 V), so the two plates of a comparator see equal impedance.
+xtnp    INP   trk   ap   VSS sky130_fd_pr__nfet_01v8 w=2  l=0.15 nf=2 ad=0.29 as=0.58 pd=0.58 ps=5.16 ; track, a 0.5 ns time constant at most
+xtpp    INP   trkb  ap   VDD sky130_fd_pr__pfet_01v8 w=6  l=0.15 nf=2 ad=0.87 as=1.74 pd=0.58 ps=13.16 ; symmetric resistance about 0.9 V
+xtnn    INN   trk   an   VSS sky130_fd_pr__nfet_01v8 w=2  l=0.15 nf=2 ad=0.29 as=0.58 pd=0.58 ps=5.16 ; track, a 0.5 ns time constant at most
+xtpn    INN   trkb  an   VDD sky130_fd_pr__pfet_01v8 w=6  l=0.15 nf=2 ad=0.87 as=1.74 pd=0.58 ps=13.16 ; symmetric resistance about 0.9 V
+xsnp    TAPP  tap   ap   VSS sky130_fd_pr__nfet_01v8 w=2  l=0.15 nf=2 ad=0.29 as=0.58 pd=0.58 ps=5.16 ; tap, as track, light load on the ladder
+xspp    TAPP  tapb  ap   VDD sky130_fd_pr__pfet_01v8 w=6  l=0.15 nf=2 ad=0.87 as=1.74 pd=0.58 ps=13.16 ; symmetric resistance about 0.9 V
+xsnn    TAPN  tap   an   VSS sky130_fd_pr__nfet_01v8 w=2  l=0.15 nf=2 ad=0.29 as=0.58 pd=0.58 ps=5.16 ; tap, as track, light load on the ladder
+xspn    TAPN  tapb  an   VDD sky130_fd_pr__pfet_01v8 w=6  l=0.15 nf=2 ad=0.87 as=1.74 pd=0.58 ps=13.16 ; symmetric resistance about 0.9 V
+
+* Sampling capacitors, 100 fF each
+xcp     ap    gp   sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xcn     an    gn   sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+
+* Gate-side plates to VCM
+* Minimum switches: they only reset 110 fF within P1E, and their channel
+* charge at the sampling edge lands on both gates alike.
+xgnp    VCM   P1E   gp   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum width
+xgpp    VCM   p1eb  gp   VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; opposite channel charge to the NMOS
+xgnn    VCM   P1E   gn   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum width
+xgpn    VCM   p1eb  gn   VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; opposite channel charge to the NMOS
+
+*------------------------------------------------------------------------------
+* StrongARM
+*------------------------------------------------------------------------------
+
+* A gate that is higher pulls its own side low first. The gate-side plates
+* move by the tap minus the input, so the N side falls when INP - INN is
+* above TAPP - TAPN.
+xtail   tail  STRB  VSS  VSS sky130_fd_pr__nfet_01v8 w=2   l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; decision 0.3 ns at tt, 0.5 ns at ss_cold, 1 mV overdrive
+xinp    dp    gp    tail VSS sky130_fd_pr__nfet_01v8 w=4   l=0.25 nf=2 ad=0.58 as=1.16 pd=0.58 ps=9.16 ; W*L 1 um2, sigma(dVt) 3.4 mV
+xinn    dn    gn    tail VSS sky130_fd_pr__nfet_01v8 w=4   l=0.25 nf=2 ad=0.58 as=1.16 pd=0.58 ps=9.16 ; W*L 1 um2, sigma(dVt) 3.4 mV
+xlnp    op    on    dp   VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; offset divided by input-pair gain
+xlnn    on    op    dn   VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; offset divided by input-pair gain
+xlpp    op    on    VDD  VDD sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; pulls the winner up fast
+xlpn    on    op    VDD  VDD sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; pulls the winner up fast
+
+* Kickback cancellation
+* Forming the input channels at the STRB edge pulls both floating gates down
+* by about 80 mV. Behind plates at different voltages this common-mode kick
+* turns into an offset that moves with the corner (near 9 mV at ss_cold). Each
+* dummy, a copy of the input device with its channel on STRB, gives the charge
+* back on the same edge.
+xkcp    STRB  gp    STRB VSS sky130_fd_pr__nfet_01v8 w=4   l=0.25 nf=2 ad=0.58 as=1.16 pd=0.58 ps=9.16 ; matches xinp
+xkcn    STRB  gn    STRB VSS sky130_fd_pr__nfet_01v8 w=4   l=0.25 nf=2 ad=0.58 as=1.16 pd=0.58 ps=9.16 ; matches xinn
+
+* Reset to VDD while STRB is low
+xrop    op    STRB  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 ; 10 fF within P1E
+xron    on    STRB  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 ; 10 fF within P1E
+xrdp    dp    STRB  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 ; clears memory of the last decision
+xrdn    dn    STRB  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 ; clears memory of the last decision
+
+*------------------------------------------------------------------------------
+* SR latch and output
+*------------------------------------------------------------------------------
+
+* Equal inverters isolate the StrongARM outputs. A NAND or NOR input loads
+* its driver by an amount that depends on the latch state, which would add a
+* few millivolts of offset that follows the last decision.
+xbufp   op    VSS VSS VDD VDD opb   sky130_fd_sc_hd__inv_1
+xbufn   on    VSS VSS VDD VDD onb   sky130_fd_sc_hd__inv_1
+xlatchp opb   qb    VSS VSS VDD VDD q     sky130_fd_sc_hd__nor2_1
+xlatchn onb   q     VSS VSS VDD VDD qb    sky130_fd_sc_hd__nor2_1
+xout    qb    VSS VSS VDD VDD OUT   sky130_fd_sc_hd__inv_2
+xdummy  q     VSS VSS VDD VDD qdum  sky130_fd_sc_hd__inv_2
+
+*------------------------------------------------------------------------------
+* Wire estimates
+*------------------------------------------------------------------------------
+cw_ap    ap    VSS 4f
+cw_an    an    VSS 4f
+cw_gp    gp    VSS 2f
+cw_gn    gn    VSS 2f
+cw_dp    dp    VSS 1f
+cw_dn    dn    VSS 1f
+cw_op    op    VSS 2f
+cw_on    on    VSS 2f
+cw_tail  tail  VSS 1f
+cw_trk   trk   VSS 2f
+cw_tap   tap   VSS 2f
+cw_strb  STRB  VSS 3f
+cw_p1e   P1E   VSS 2f
+cw_out   OUT   VSS 10f
+
+.ends vs_comparator

@@ -1,0 +1,92 @@
+#------------------------------------------------------------------------------
+# wake_meas.test  Power-down current and wake-up time on synthetic records
+#------------------------------------------------------------------------------
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root meas wake.tcl]
+source [file join $root tests cases synthetic.tcl]
+
+set work [makeDirectory wake_meas]
+
+proc wake_of {args} {
+    set path [file join $::work record.txt]
+    write_wake_table $path {*}$args
+    return [wake_figures $path 0.6]
+}
+
+proc near {a b {tolerance 1e-6}} {
+    return [expr {abs($a - $b) <= $tolerance}]
+}
+
+#==============================================================================
+# Power-down current
+#==============================================================================
+test pd-current {source currents add by magnitude, power-down only} -body {
+    near [dict get [wake_of] pd_current_ua] 1.6
+} -result 1
+
+test pd-current-swapped {the same sum with the signs and sources swapped} -body {
+    near [dict get [wake_of -currents {3.0e-7 -1.0e-7 2.0e-7 -1.0e-6}] pd_current_ua] 1.6
+} -result 1
+
+test pd-current-reference {a reference alone is counted} -body {
+    near [dict get [wake_of -currents {0.0 8.3e-5 -8.3e-5 0.0}] pd_current_ua] 166.0
+} -result 1
+
+#==============================================================================
+# Wake-up time
+#==============================================================================
+test wake-third {third conversion within limit: release to its PH2 fall} -body {
+    near [dict get [wake_of -errors {5e-3 2e-3 1e-4}] wake_us] [expr {(2 * 400 + 393) * 1e-3}]
+} -result 1
+
+test wake-first {first conversion already within limit} -body {
+    near [dict get [wake_of -errors {1e-4}] wake_us] 0.393
+} -result 1
+
+test wake-stays {a residue that leaves the limit again restarts the count} -body {
+    near [dict get [wake_of -errors {5e-3 1e-4 5e-3 1e-4}] wake_us] [expr {(3 * 400 + 393) * 1e-3}]
+} -result 1
+
+test wake-negative {negative errors count by magnitude} -body {
+    near [dict get [wake_of -errors {-5e-3 -2e-3 -1e-4}] wake_us] 1.193
+} -result 1
+
+test wake-limit-edge {0.7 mV is outside a 0.6 mV limit} -body {
+    near [dict get [wake_of -errors {7e-4 5e-4}] wake_us] 0.793
+} -result 1
+
+test ready-time {READY eight periods after release} -body {
+    near [dict get [wake_of] ready_us] 3.198 1e-3
+} -result 1
+
+#==============================================================================
+# Records that must fail
+#==============================================================================
+test never-settles {a residue never within limit fails} -body {
+    wake_of -errors {5e-3}
+} -returnCodes error -match glob -result {*no residue within*}
+
+test settles-late {within limit only in the last two conversions fails} -body {
+    wake_of -errors {5e-3 5e-3 5e-3 5e-3 5e-3 5e-3 5e-3 5e-3 5e-3 5e-3 1e-4}
+} -returnCodes error -match glob -result {*only in the last*}
+
+test two-releases {two PD releases fail} -body {
+    wake_of -releases 2
+} -returnCodes error -match glob -result {*2 PD releases*}
+
+test missing-file {a missing record fails} -body {
+    wake_figures [file join $work none.txt] 0.6
+} -returnCodes error -match glob -result {*missing*}
+
+test garbled {a garbled record fails} -body {
+    wake_figures [file join $root tests cases stage_garbled.txt] 0.6
+} -returnCodes error -match glob -result {*no column*}
+
+test command-fails {the script exits non-zero on a bad record} -body {
+    exec tclsh [file join $root meas wake.tcl] 0.6 [file join $work none.txt]
+} -returnCodes error -match glob -result {*missing*}
+
+cleanupTests

@@ -4,8 +4,10 @@ valor-stage power-down and wake-up bench
 *------------------------------------------------------------------------------
 .include netlist/vs_stage.spice
 
-* KLU gives the same residues as the default solver here, in less time.
-.options klu
+* At the default reltol of 1e-3 the comparators decided wrongly with 19 mV
+* of overdrive, two codes either side of a threshold swapped. At 1e-4 every
+* code is right. KLU gives the same results as the default solver, faster.
+.options klu reltol=1e-4
 
 *==============================================================================
 * Timing and levels

@@ -33,3 +33,128 @@ With the half-size dummy driven one inverter after the switch gate the step
 is below 0.03 mV. The dummy must turn on only after the switch is off.
 Driven at the same instant, the charge it draws would come from VCM through
 the switch that is still on, and nothing would cancel.
+
+1.3 OTA drifting between phases
+-------------------------------
+
+The OTA outputs were first held at VCM only while P1 was high. Between the
+P1 fall and the P2 rise the OTA ran open loop for 5 ns on the charge that the
+opening input switches left on the summing nodes, and the differential output
+had moved by up to 194 mV when P2 rose (stage bench, tt). The reset is now
+RST = OTARST or not P2, so the outputs stay at VCM through both non-overlap
+gaps.
+
+2. OTA, CMFB and bias
+=====================
+
+2.1 High pfet threshold
+-----------------------
+
+The pfet_01v8 threshold is about 1.0 V at tt and 1.12 V at ss_cold, which
+forces the p-cascode gate down to about 0.25 V at ss_cold. The p cascodes
+are wide devices in weak inversion with a low-saturation PC sink. Low-Vt p
+cascodes were rejected because they limit the gain near 67 dB.
+
+2.2 Current sources in triode
+-----------------------------
+
+The p sources sat at a Vds of 0.21 V against a saturation voltage of 0.25 V
+because PC was too high. A narrower PC diode lowers it.
+
+2.3 Gain at ff_hot
+------------------
+
+The gain at ±0.6 V differential output was first 69.4 dB at ff_hot, because
+the n cascode on the low output side was short of drain-source voltage.
+Lowering NC with a wider NC diode brought it to 71.2 dB.
+
+2.4 OTA noise over its share
+----------------------------
+
+The OTA noise referred to the input was 97 µV at ff_hot against a 75 µV
+share (input pair 47 %, sinks 25 %, p sources 19 %). The CMFB capacitors,
+which also load the OTA, were raised to 1 pF a side and every current by
+1.5, for 71.5 µV.
+
+2.5 Loop bench operating point
+------------------------------
+
+The summing nodes and the CMFB node float in the amplify phase, so the
+operating point railed. The loop bench sets them through 1 GH inductors,
+which are open at every analysed frequency. The CMFB replica source is
+clamped at 0.3 V, because below ground it turned on the preset switch and
+latched the operating point with NREF pulled down.
+
+3. Sub-ADC
+==========
+
+3.1 Comparator offset from common-mode kick
+-------------------------------------------
+
+The first comparator had -25 to -30 mV of systematic offset. Forming the
+input channels at the strobe kicked both floating gates down by about 80 mV,
+and behind input plates at different voltages (1.09 V and 0.71 V on the
+outer comparators) unequal switch impedances turned the kick into offset.
+The plate switches now have pfets three times the nfet width, so their
+resistance is nearly flat over 0.6 to 1.2 V, and a dummy copy of each input
+device on STRB gives the charge back on the same edge. The offset without
+mismatch is within ±3.3 mV at every corner and at input common modes of
+0.85 V and 0.95 V.
+
+3.2 Interference through shared taps
+------------------------------------
+
+With all six comparators on the ladder, c0 and c5 share taps T3 and T13, and
+the kick of the one that decides with a large overdrive moves the threshold
+of the other. The ±375 mV thresholds moved inward by 14.4 mV at first.
+Segments of 1 kΩ instead of 1.5 kΩ and smaller tap switches bring this to
+6.8 mV (tt, slow ramp through the whole sub-ADC), which is inside the 10 mV
+allowance for fixed threshold errors but takes most of it.
+
+3.3 Kit cells that fail at a corner
+-----------------------------------
+
+sky130_fd_sc_hd__dlygate4sd3_1 stops the simulation at ss, because one of
+its high-Vt pfet sizes fails the model's parameter check. The delay line uses
+clkdlybuf4s50_1. An nfet_01v8 with 3 µm fingers at 0.15 µm length fails at
+ff and 85 C with a negative mobility, so nfet fingers are kept at 1, 2 or
+4 µm.
+
+4. Simulation
+=============
+
+4.1 Comparator decisions at the default reltol
+----------------------------------------------
+
+In the stage bench at the default reltol of 1e-3 two codes either side of a
+threshold came out swapped, for example D = -2 at -394 mV and D = -3 at
+-356 mV, although each input was 19 mV from the threshold. At reltol 1e-4
+every code equals the ideal one. The stage, wake, offset and pedestal benches
+run at 1e-4. The pedestal bench showed the same cause: at the default reltol
+its step moved from 5 µV to 190 µV with the time step.
+
+5. Sequencer
+============
+
+5.1 Power-down missed without phases
+------------------------------------
+
+With a plain two-flop synchroniser, PD acted only after two PH1 edges, so a stage
+powered up with the phases stopped, or raised into power-down with the
+phases stopped, was never gated, and a 200 ns PD pulse collapsed the bias
+without restarting the count. PD now sets both synchroniser flops at once,
+and PD_SYNC clears the counter and READY at once.
+
+5.2 Kit cells that the synthesis must avoid
+-------------------------------------------
+
+Yosys first mapped to an lpflow isolation cell, which the stage has no
+supply for. The synthesis excludes the lpflow and probe cells, as the stock
+flow does, and splits buses so that the CDL has no bracketed net names.
+
+5.3 Removal check at the counter reset
+--------------------------------------
+
+The flow found removal misses of up to -0.114 ns at the counter's reset pins
+at the fast corner. The post-CTS repair adds hold buffers, and the hold
+margin was raised to 0.25 ns.

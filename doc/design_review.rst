@@ -31,47 +31,55 @@ that covers it. "Not yet run" means that no run covers the finding so far.
        2 µA.
      - PD is synchronised, PD_SYNC gates every phase in vs_clocks and the
        counter is clock-gated, so only the two synchroniser flops toggle.
-     - wake bench, pd_current_ua with all three phases running at 2.5 MHz
-       (in CI at every corner, the row at ff_hot)
+     - wake bench, pd_current_ua with all three phases running at 2.5 MHz:
+       0.43 µA at ff_hot (schematic, default reltol run)
    * - DR2
      - high
      - Four-input StrongARM at ss_cold with the input common mode at 0.85 V:
        the +375 mV threshold moves by up to 94 mV.
      - Each comparator samples the input on two 100 fF capacitors at the P1E
        fall, so a two-input StrongARM sees one common mode.
-     - offset bench at input common modes 0.85 V and 0.95 V at ss_cold and
-       ff_hot, run once outside CI (section 3)
+     - offset bench without mismatch, run once outside CI at input common
+       modes 0.85 V and 0.95 V: -3.3 and -0.3 mV at ss_cold, +1.8 and +1.3 mV
+       at ff_hot (schematic)
    * - DR3
      - high
      - The OTA is open loop during PH1, so any offset drives it to a rail and
        PH2 starts with a 1.8 V step.
      - OTA outputs shorted to VCM while P1 or OTARST is high (RST).
-     - stage bench, ph2_start_mv at every corner
+     - stage bench, ph2_start_mv at every corner: 49 to 115 mV (schematic,
+       default reltol run), far from a rail. It is the open-loop drift that the
+       reset switches of about 2 kΩ let through while the summing nodes carry
+       the charge of the opening input switches.
    * - DR4
      - high
      - Settling at ff_hot: gm falls by about 0.7 at 85 C and the response
        rings at 60° phase margin.
      - GBW of at least 45 MHz at 85 C, phase margin designed for 65°.
-     - loop bench, gbw_mhz and pm_deg at every corner; stage bench at ff_hot
+     - loop bench: GBW 70.0 MHz and phase margin 86° at ff_hot (schematic);
+       stage bench at ff_hot
    * - DR5
      - medium
      - 68 dB of OTA gain leaves 0.26 mV at full scale against a 0.25 mV share.
      - Gain of at least 70 dB over ±0.3 V a side at every corner.
-     - loop bench, DC gain at +0.6 V and -0.6 V differential output
+     - loop bench, DC gain at ±0.6 V differential output: 72.7 dB at tt,
+       71.2 dB at ff_hot (schematic)
    * - DR6
      - medium
      - Noise at ff_hot with low MIM: 147 µV against 150 µV, over the limit if
        the summing-node parasitic exceeds 160 fF.
      - OTA share held to 75 µV; kT/C taken from the Cs and Cp of the netlist
        at the corner.
-     - noise bench, noise_uv with the cs_ff and cp_ff that it used
+     - noise bench at ff_hot: 124 µV with Cs = 1052 fF and Cp = 95 fF
+       (schematic, estimate from .noise plus kT/C)
    * - DR7
      - medium
      - Outer comparators of a four-input StrongARM have unequal pair gm, so
        the offset sigma is 9.7 to 11.4 mV against 12 mV.
      - Two-input StrongARM after the switched-capacitor input, input pair
        W·L of at least 1 µm².
-     - offset bench, 40 mismatch samples of the +375 mV comparator
+     - offset bench, 40 mismatch samples of the +375 mV comparator: sigma
+       7.6 mV at tt (schematic)
    * - DR8
      - low
      - The MDAC tracks with τ up to 5 ns while the comparators saw the pins
@@ -85,7 +93,8 @@ that covers it. "Not yet run" means that no run covers the finding so far.
        and READY can rise before the bias settles.
      - PD must be high while VDD ramps (datasheet), and PD sets the
        synchroniser asynchronously.
-     - bias bench supply ramp with PD high; sequencer bench
+     - bias bench supply ramp with PD high (start-up in 0.25 µs at every
+       corner); sequencer bench, READY low until the eighth PH1 edge
    * - DR10
      - medium
      - CI time: 15 whole-stage transients fit 30 minutes on 8 cores only
@@ -127,8 +136,8 @@ design as built.
      - The gate-side plates are held at VCM while P1E is high and the
        input-side plates move from the input to the taps, so the trip point
        is VTAP for any Cp.
-     - offset bench, comparator_threshold row (trip point against the taps
-       without mismatch)
+     - offset bench, project row comparator_threshold: trip point against the
+       taps without mismatch, +2.0 mV at tt (schematic)
    * - R2-3
      - medium
      - A power-down current taken from VDD alone misses a ladder or OTA path

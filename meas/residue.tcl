@@ -244,3 +244,30 @@ proc residue::worst_error {records} {
 proc residue::figure {name value} {
     puts [format "%s = %.6g" $name $value]
 }
+
+# Command line of a measurement script: one numeric argument, then the record,
+# which defaults to record in $SIGNOFF_DIR. Prints the figures that command
+# returns, or exits non-zero.
+proc residue::main {script argument type record command} {
+    global argv env
+    set usage "usage: tclsh meas/$script $argument \[FILE\]"
+    if {[llength $argv] < 1 || ![string is $type -strict [lindex $argv 0]]} {
+        puts stderr $usage
+        exit 2
+    }
+    if {[llength $argv] > 1} {
+        set path [lindex $argv 1]
+    } elseif {[info exists env(SIGNOFF_DIR)]} {
+        set path [file join $env(SIGNOFF_DIR) $record]
+    } else {
+        puts stderr "$script: no FILE and no SIGNOFF_DIR"
+        exit 2
+    }
+    if {[catch {{*}$command $path [lindex $argv 0]} figures]} {
+        puts stderr "$script: $figures"
+        exit 1
+    }
+    dict for {name value} $figures {
+        figure $name $value
+    }
+}

@@ -52,24 +52,5 @@ proc stage_figures {path expected} {
 }
 
 if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
-    if {[llength $argv] < 1 || ![string is integer -strict [lindex $argv 0]]} {
-        puts stderr "usage: tclsh meas/stage.tcl CONVERSIONS \[FILE\]"
-        exit 2
-    }
-    set expected [lindex $argv 0]
-    if {[llength $argv] > 1} {
-        set path [lindex $argv 1]
-    } elseif {[info exists env(SIGNOFF_DIR)]} {
-        set path [file join $env(SIGNOFF_DIR) stage.txt]
-    } else {
-        puts stderr "stage.tcl: no FILE and no SIGNOFF_DIR"
-        exit 2
-    }
-    if {[catch {stage_figures $path $expected} figures]} {
-        puts stderr "stage.tcl: $figures"
-        exit 1
-    }
-    dict for {name value} $figures {
-        residue::figure $name $value
-    }
+    residue::main stage.tcl CONVERSIONS integer stage.txt stage_figures
 }

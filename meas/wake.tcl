@@ -79,24 +79,5 @@ proc wake_figures {path limit_mv} {
 }
 
 if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
-    if {[llength $argv] < 1 || ![string is double -strict [lindex $argv 0]]} {
-        puts stderr "usage: tclsh meas/wake.tcl LIMIT_MV \[FILE\]"
-        exit 2
-    }
-    set limit_mv [lindex $argv 0]
-    if {[llength $argv] > 1} {
-        set path [lindex $argv 1]
-    } elseif {[info exists env(SIGNOFF_DIR)]} {
-        set path [file join $env(SIGNOFF_DIR) wake.txt]
-    } else {
-        puts stderr "wake.tcl: no FILE and no SIGNOFF_DIR"
-        exit 2
-    }
-    if {[catch {wake_figures $path $limit_mv} figures]} {
-        puts stderr "wake.tcl: $figures"
-        exit 1
-    }
-    dict for {name value} $figures {
-        residue::figure $name $value
-    }
+    residue::main wake.tcl LIMIT_MV double wake.txt wake_figures
 }

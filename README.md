@@ -33,7 +33,21 @@ VINN  ----+-|-|----------|------------------+ |   +---------+
 
 The table gives the figures of the specification's rows at the typical corner. Each comes from a schematic simulation (junction areas and estimated wire loads, no extracted layout) by the bench named, run as `signoff sim signoff/valor_stage.toml BENCH --corner tt`. The real-number model, the layout and the planted faults are not built yet, and their rows stand in `signoff/pending`.
 
-RESULTS_TABLE
+| Row | Limit | tt | Bench |
+|---|---|---|---|
+| Code errors over 32 conversions | 0 | 0 | stage |
+| Residue error referred to input | ≤ 0.6 mV | 0.16 mV | stage |
+| Active power | ≤ 3 mW | 0.55 mW | stage |
+| Wake-up time | ≤ 4 µs | 3.59 µs | wake |
+| Power-down current (ff_hot row) | ≤ 2 µA | 0.11 µA | wake |
+| Input-referred noise (estimate, .noise plus kT/C) | ≤ 150 µV | 106 µV | noise |
+| Comparator offset sigma, 40 samples | ≤ 12 mV | 7.6 mV | offset |
+| OTA phase margin | ≥ 60° | 87° | loop |
+| CMFB phase margin | ≥ 45° | 87° | loop |
+| Bias settling after power-down | ≤ 1.5 µs | 0.24 µs | bias |
+| Summing-node pedestal, each side (project row) | ≤ 1.0 mV | 0.12 mV | pedestal |
+| Comparator trip point, no mismatch (project row) | ±10 mV | +2.0 mV | offset |
+| Residue error at 4 MS/s (stretch) | ≤ 0.6 mV | 0.16 mV | stage |
 
 ## Set-up and use
 
@@ -48,7 +62,7 @@ The project needs these tools on the PATH, as the machine image provides them: `
 
 ## Run time
 
-RUN_TIME
+At reltol 1e-4 one stage run at 2.5 MS/s takes over 30 CPU-minutes at tt, against the 8 CPU-minute budget, and the 4 MS/s run about 24. A whole `signoff run` takes about an hour on 8 cores. Both are open items in `signoff/pending`.
 
 ## Files
 

@@ -113,9 +113,151 @@ that PH1 gives the first valid residue.
 4. Characteristics
 ==================
 
-Every figure below is from a schematic simulation at the typical corner (tt,
-1.8 V, 27 °C) with junction areas and estimated wire loads, run by
-`signoff sim signoff/valor_stage.toml BENCH --corner tt`. No figure comes from
-an extracted layout yet, and the real-number model is not built yet.
+Every figure below is from a schematic simulation with junction areas and
+estimated wire loads, in the signoff run of the continuous-integration script
+on a clean clone of commit 6732cba, whose circuits and benches later commits
+leave unchanged. No figure comes from an extracted layout
+yet, and the real-number model is not built yet. The corners are tt (1.8 V,
+27 °C), ss_cold (ss, 1.71 V, -20 °C, high resistors and capacitors) and
+ff_hot (ff, 1.89 V, 85 °C, low resistors and capacitors).
 
-.. include:: results.rst
+4.1 Conversion
+--------------
+
+The stage bench releases power-down, waits for READY and converts a 32-level
+full-scale staircase through 50 Ω, with the residue loaded by 0.5 pF a side.
+The residue error is the largest magnitude of (VRES − (4·VIN − D·VREF))/4 over the
+conversions after READY, with D read from the code and VREF at the stage pins.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Code errors (code more than one level off, or residue beyond ±VREF)
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Residue error referred to input (mV)
+     - 0.6
+     - 0.159
+     - 0.091
+     - 0.201
+   * - Active power, VDD and references (mW)
+     - 3
+     - 0.550
+     - 0.519
+     - 0.581
+   * - Differential output when PH2 rises (mV)
+     -
+     - 82
+     - 116
+     - 50
+
+At ss_cold four codes of the staircase are one level high in magnitude, at
+inputs 19 mV inside the ±75 mV and ±225 mV thresholds. The redundancy takes
+them and the residue stays within ±VREF, but the cause is not found yet.
+
+4.2 Amplifier
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Phase margin, amplify phase (°)
+     - ≥ 60
+     - 87.0
+     - 92.1
+     - 86.0
+   * - Common-mode loop phase margin (°)
+     - ≥ 45
+     - 86.7
+     - 89.4
+     - 86.2
+   * - Gain-bandwidth (MHz)
+     -
+     - 71.3
+     - 71.8
+     - 70.0
+   * - OTA gain at ±0.6 V differential output (dB)
+     -
+     - 72.7
+     - 72.1
+     - 71.2
+   * - Input-referred noise, estimate from .noise plus kT/C (µV)
+     - ≤ 150
+     - 106
+     - 94
+     - 124
+   * - Sampling capacitance Cs and summing-node parasitic Cp (fF)
+     -
+     - 1201, 97
+     - 1359, 98
+     - 1052, 95
+   * - Summing-node step as P1E opens, each side, at the input (mV)
+     - ≤ 1.0
+     - 0.123
+     - 0.068
+     - 0.670
+
+4.3 Comparators
+---------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Trip point of the +375 mV comparator against its taps, no mismatch (mV)
+     - ±10
+     - +2.0
+     - -1.8
+     - +1.3
+   * - Offset sigma, 40 mismatch samples (mV)
+     - ≤ 12
+     - 7.6
+     -
+     -
+
+4.4 Power-down and wake-up
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Power-down current, VDD and references, phases running (µA)
+     - ≤ 2 at ff_hot
+     - 0.107
+     - 0.169
+     - 0.714
+   * - Wake-up, release to a residue within 0.6 mV (µs)
+     - ≤ 4
+     - 3.59
+     - 3.59
+     - 3.59
+   * - Bias settled after release (µs)
+     - ≤ 1.5
+     - 0.243
+     - 0.252
+     - 0.236

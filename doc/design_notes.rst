@@ -111,7 +111,16 @@ Segments of 1 kΩ instead of 1.5 kΩ and smaller tap switches bring this to
 6.8 mV (tt, slow ramp through the whole sub-ADC), which is inside the 10 mV
 allowance for fixed threshold errors but takes most of it.
 
-3.3 Kit cells that fail at a corner
+3.3 Early inner thresholds at ss_cold (open)
+--------------------------------------------
+
+In the stage bench at ss_cold the ±75 mV and ±225 mV comparators tripped at
+inputs 19 mV inside their thresholds, so four codes of the staircase were one
+level high in magnitude. The redundancy took them and every residue stayed
+within ±VREF. The offset bench runs the +375 mV comparator alone and does not
+show it, and the cause is not found yet.
+
+3.4 Kit cells that fail at a corner
 -----------------------------------
 
 sky130_fd_sc_hd__dlygate4sd3_1 stops the simulation at ss, because one of

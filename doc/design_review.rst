@@ -1,6 +1,6 @@
 ..
    ----------------------------------------------------------------------------
-   design_review.rst  Findings against the stage plan and their cover
+   design_review.rst  Review findings and the runs that cover them
    ----------------------------------------------------------------------------
 
 =========================
@@ -10,10 +10,14 @@ valor-stage design review
 1. Plan review
 ==============
 
-The plan was reviewed before any circuit work by reviewers who had only the
-requirements and the plan. Each finding below names a failing case that was
-worked through the plan, the fix taken into the design, and the test or run
-that covers it. "Not yet run" means that no run covers the finding so far.
+Figures are from schematic simulations in the signoff run of the
+continuous-integration script, unless a row says otherwise.
+
+The stage architecture ("valor-stage architecture", all sections) was
+reviewed against the stage requirements before any circuit work. Each finding
+below names a failing case that was worked through the architecture, the fix
+taken into the design, and the test or run that covers it. "Not yet run"
+means that no run covers the finding so far.
 
 .. list-table::
    :header-rows: 1
@@ -32,7 +36,7 @@ that covers it. "Not yet run" means that no run covers the finding so far.
      - PD is synchronised, PD_SYNC gates every phase in vs_clocks and the
        counter is clock-gated, so only the two synchroniser flops toggle.
      - wake bench, pd_current_ua with all three phases running at 2.5 MHz:
-       0.43 µA at ff_hot (schematic, default reltol run)
+       0.71 µA at ff_hot (schematic)
    * - DR2
      - high
      - Four-input StrongARM at ss_cold with the input common mode at 0.85 V:
@@ -47,10 +51,10 @@ that covers it. "Not yet run" means that no run covers the finding so far.
      - The OTA is open loop during PH1, so any offset drives it to a rail and
        PH2 starts with a 1.8 V step.
      - OTA outputs shorted to VCM while P1 or OTARST is high (RST).
-     - stage bench, ph2_start_mv at every corner: 49 to 115 mV (schematic,
-       default reltol run), far from a rail. It is the open-loop drift that the
-       reset switches of about 2 kΩ let through while the summing nodes carry
-       the charge of the opening input switches.
+     - stage bench, ph2_start_mv at every corner: 50 to 116 mV (schematic),
+       far from a rail. The OTA, driven by the charge that the
+       opening input switches leave on the summing nodes, pulls its outputs
+       apart against reset switches of about 2 kΩ.
    * - DR4
      - high
      - Settling at ff_hot: gm falls by about 0.7 at 85 C and the response
@@ -101,13 +105,14 @@ that covers it. "Not yet run" means that no run covers the finding so far.
        while one run stays under about 12 CPU-minutes.
      - Stage run held under 8 CPU-minutes with 32 levels; circuit faults
        aimed at short benches.
-     - CPU time of the stage bench and CI wall time in the README
+     - README: 35 CPU-minutes for one stage run at tt (reltol 1e-4) and
+       48 minutes of CI wall time, both over budget and listed as open
 
 2. Second review
 ================
 
-A second reading of the plan found three more cases. Each was checked on the
-design as built.
+A second reading of the architecture found three more cases. Each was checked
+on the design as built.
 
 .. list-table::
    :header-rows: 1

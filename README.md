@@ -17,12 +17,12 @@ VINP  ------+-|----------|--------------------+   | vs_bias |<-- IBIAS
 VINN  ----+-|-|----------|------------------+ |   +---------+
           | | v          v                  | |        | NREF NB NC PB PC
           | | +-----------------------+     v v        v
-          | +>| vs_subadc             |   +--------------------------+
-          +-->|  vs_ladder (VREFP,    |   | vs_mdac                  |
-              |   VREFN, 16 segments) |   |  vs_mdac_array  4 x 300 fF|---> RESP
-              |  6 x vs_comparator    |   |  vs_ota  folded cascode  |---> RESN
-              +-----------------------+   |  vs_cmfb switched-cap    |
-                  | C0..C5                +--------------------------+
+          | +>| vs_subadc             |   +----------------------------+
+          +-->|  vs_ladder (VREFP,    |   | vs_mdac                    |
+              |   VREFN, 16 segments) |   |  vs_mdac_array 2 x 4 units |---> RESP
+              |  6 x vs_comparator    |   |  vs_ota  folded cascode    |---> RESN
+              +-----------------------+   |  vs_cmfb switched-cap      |
+                  | C0..C5 (also out)     +----------------------------+
                   v                             ^ UP/DN/MID x 3
               +-----------+                     |
               | vs_decode |---------------------+
@@ -31,23 +31,28 @@ VINN  ----+-|-|----------|------------------+ |   +---------+
 
 ## Results
 
-The table gives the figures of the specification's rows at the typical corner. Each comes from a schematic simulation (junction areas and estimated wire loads, no extracted layout) by the bench named, run as `signoff sim signoff/valor_stage.toml BENCH --corner tt`. The real-number model, the layout and the planted faults are not built yet, and their rows stand in `signoff/pending`.
+The table gives the figures of the specification's rows and the project's own rows. Every figure comes from a schematic simulation (junction areas and estimated wire loads, no extracted layout) in the `signoff run signoff/valor_stage.toml` of `.ci/run` on a clean clone of commit 6732cba. Later commits change only documents and the wording of the pending list. The worst corner is taken over tt, ss_cold and ff_hot. The real-number model, the layout and the planted faults are not built yet, and their rows stand in `signoff/pending`.
 
-| Row | Limit | tt | Bench |
-|---|---|---|---|
-| Code errors over 32 conversions | 0 | 0 | stage |
-| Residue error referred to input | ≤ 0.6 mV | 0.16 mV | stage |
-| Active power | ≤ 3 mW | 0.55 mW | stage |
-| Wake-up time | ≤ 4 µs | 3.59 µs | wake |
-| Power-down current (ff_hot row) | ≤ 2 µA | 0.11 µA | wake |
-| Input-referred noise (estimate, .noise plus kT/C) | ≤ 150 µV | 106 µV | noise |
-| Comparator offset sigma, 40 samples | ≤ 12 mV | 7.6 mV | offset |
-| OTA phase margin | ≥ 60° | 87° | loop |
-| CMFB phase margin | ≥ 45° | 87° | loop |
-| Bias settling after power-down | ≤ 1.5 µs | 0.24 µs | bias |
-| Summing-node pedestal, each side (project row) | ≤ 1.0 mV | 0.12 mV | pedestal |
-| Comparator trip point, no mismatch (project row) | ±10 mV | +2.0 mV | offset |
-| Residue error at 4 MS/s (stretch) | ≤ 0.6 mV | 0.16 mV | stage |
+| Row | Limit | tt | Worst (corner) | Bench |
+|---|---|---|---|---|
+| Code errors over 32 conversions | 0 | 0 | 0 (all) | stage |
+| Residue error referred to input | ≤ 0.6 mV | 0.159 mV | 0.201 mV (ff_hot) | stage |
+| Active power | ≤ 3 mW | 0.550 mW | (tt only) | stage |
+| Wake-up time | ≤ 4 µs | 3.59 µs | 3.59 µs (all) | wake |
+| Power-down current | ≤ 2 µA at ff_hot | 0.107 µA | 0.714 µA (ff_hot) | wake |
+| Input-referred noise, estimate from .noise plus kT/C | ≤ 150 µV | 106 µV | 124 µV (ff_hot) | noise |
+| Comparator offset sigma, 40 mismatch samples | ≤ 12 mV | 7.6 mV | (tt only) | offset |
+| OTA phase margin, amplify phase | ≥ 60° | 87.0° | 86.0° (ff_hot) | loop |
+| CMFB phase margin | ≥ 45° | 86.7° | 86.2° (ff_hot) | loop |
+| Bias settling after power-down release | ≤ 1.5 µs | 0.243 µs | 0.252 µs (ss_cold) | bias |
+| Sequencer bench failures, unknown outputs after reset | 0, 0 | 0, 0 | (one run) | sequencer |
+| Sequencer route violations | 0 | 0 | (one run) | sequencer_flow |
+| Sequencer setup and hold slack, slow and fast, 5 % derate | ≥ 0 ns | 316.0, 1.31, 318.5, 0.30 ns | (one run) | sequencer_flow |
+| Summing-node step as P1E opens, each side (project row) | ≤ 1.0 mV | 0.123 mV | 0.670 mV (ff_hot) | pedestal |
+| Comparator trip point against its taps, no mismatch (project row) | ±10 mV | +2.0 mV | -1.8 mV (ss_cold) | offset |
+| Residue error at 4 MS/s (stretch) | ≤ 0.6 mV | 0.159 mV | 0.198 mV (ff_hot) | stage |
+| Model agreement | ≤ 0.3 mV | not built | | model |
+| SNDR at 10 bits (stretch) | ≥ 58 dB | not built | | model |
 
 ## Set-up and use
 
@@ -62,7 +67,7 @@ The project needs these tools on the PATH, as the machine image provides them: `
 
 ## Run time
 
-At reltol 1e-4 one stage run at 2.5 MS/s takes over 30 CPU-minutes at tt, against the 8 CPU-minute budget, and the 4 MS/s run about 24. A whole `signoff run` takes about an hour on 8 cores. Both are open items in `signoff/pending`.
+The stage and wake benches run at reltol 1e-4, because at the default 1e-3 the comparators decided wrongly with 19 mV of overdrive. In the run of `.ci/run` on a clean clone of commit 6732cba (8 cores), one stage run at tt took 35 minutes of a single core at 2.5 MS/s and 30 minutes at 4 MS/s, against a budget of 8 CPU-minutes, and `.ci/run` took 2880 s of wall time, against an aim of 30 minutes. Both stand in `signoff/pending` as ci_time.
 
 ## Files
 

@@ -85,6 +85,15 @@ which are open at every analysed frequency. The CMFB replica source is
 clamped at 0.3 V, because below ground it turned on the preset switch and
 latched the operating point with NREF pulled down.
 
+2.6 Gain at the slow hot crossing (open)
+----------------------------------------
+
+At ss, 85 °C and 1.71 V the OTA gain at ±0.6 V differential output is
+60.9 dB against the 70 dB target, and 74.1 dB at zero output (loop bench,
+schematic), so a device of the output branch leaves saturation at full swing.
+Which one was not checked yet. The loop gain of 48.5 dB would leave about
+0.57 mV of residue error at the input. No fix is made yet.
+
 3. Sub-ADC
 ==========
 

@@ -154,5 +154,57 @@ on the design as built.
 3. Crossings
 ============
 
-Not yet run. Each block's shortest bench is to be run once at ss, 85 C and
-1.71 V and at ff, -20 C and 1.71 V before the corners count as closed.
+The short benches were run once outside CI at the two crossings that the
+specification's ranges allow, with `signoff sim` on the ss_cold corner at
+85 °C (ss, 1.71 V, high passives) and on the ff_hot corner at -20 °C and
+1.71 V (ff, low passives). The figures below are from the schematic. The
+stage and wake benches, which take over 15 CPU-minutes each, were not run at
+the crossings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 20 20
+
+   * - Figure
+     - Target
+     - ss, 85 °C, 1.71 V
+     - ff, -20 °C, 1.71 V
+   * - Phase margin (°)
+     - ≥ 60
+     - 89.5
+     - 86.5
+   * - CMFB phase margin (°)
+     - ≥ 45
+     - 88.7
+     - 85.8
+   * - GBW (MHz)
+     - ≥ 45
+     - 58.4
+     - 84.0
+   * - OTA gain at ±0.6 V differential output (dB)
+     - ≥ 70
+     - 60.9 (missed)
+     - 71.4
+   * - Noise, estimate (µV)
+     - ≤ 150
+     - 111
+     - 104
+   * - Bias settling (µs)
+     - ≤ 1.5
+     - 0.25
+     - 0.25
+   * - Pedestal, each side (mV)
+     - ≤ 1.0
+     - 0.028
+     - 0.039
+   * - +375 mV trip point against taps (mV)
+     - ±10
+     - -3.6
+     - +0.6
+
+At ss, 85 °C and 1.71 V the OTA gain at full-scale output falls to 60.9 dB,
+against 74.1 dB at zero output, so a device of the output branch leaves
+saturation at full swing. Which one was not checked yet. The loop gain there is 48.5 dB, which would leave about 0.57 mV
+of residue error at the input against the 0.6 mV limit. The stage bench was
+not run at this crossing, so that figure is an estimate. The case stands in
+the pending list.

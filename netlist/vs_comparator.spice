@@ -41,8 +41,8 @@ xsnn    TAPN  tap   an   VSS sky130_fd_pr__nfet_01v8 w=2  l=0.15 nf=2 ad=0.29 as
 xspn    TAPN  tapb  an   VDD sky130_fd_pr__pfet_01v8 w=6  l=0.15 nf=2 ad=0.87 as=1.74 pd=0.58 ps=13.16 ; symmetric resistance about 0.9 V
 
 * Sampling capacitors, 100 fF each
-xcp     ap    gp   sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcn     an    gn   sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xcp     ap    gp   sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 ; 100 fF, kT/C of 0.2 mV
+xcn     an    gn   sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 ; matched to xcp
 
 * Gate-side plates to VCM
 * Minimum switches: they only reset 110 fF within P1E, and their channel

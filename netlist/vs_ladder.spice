@@ -15,22 +15,22 @@ xinv  PDS  VSS  VSS   VDD VDD pdsb sky130_fd_sc_hd__inv_1
 * 16 kohm draws 37 uA (44 uW from VREFP, 22 uW net at tt). It leaves at most
 * 4 kohm behind a tap, a time constant near 0.3 ns for the charge that the
 * plates of two comparators take from it when CS falls.
-xr1   bot  n1   VSS sky130_fd_pr__res_high_po_1p41 l=3.1
-xr2   n1   n2   VSS sky130_fd_pr__res_high_po_1p41 l=3.1
-xr3   n2   T3   VSS sky130_fd_pr__res_high_po_1p41 l=3.1
-xr4   T3   n4   VSS sky130_fd_pr__res_high_po_1p41 l=3.1
-xr5   n4   T5   VSS sky130_fd_pr__res_high_po_1p41 l=3.1
-xr6   T5   n6   VSS sky130_fd_pr__res_high_po_1p41 l=3.1
-xr7   n6   T7   VSS sky130_fd_pr__res_high_po_1p41 l=3.1
-xr8   T7   n8   VSS sky130_fd_pr__res_high_po_1p41 l=3.1
-xr9   n8   T9   VSS sky130_fd_pr__res_high_po_1p41 l=3.1
-xr10  T9   n10  VSS sky130_fd_pr__res_high_po_1p41 l=3.1
-xr11  n10  T11  VSS sky130_fd_pr__res_high_po_1p41 l=3.1
-xr12  T11  n12  VSS sky130_fd_pr__res_high_po_1p41 l=3.1
-xr13  n12  T13  VSS sky130_fd_pr__res_high_po_1p41 l=3.1
-xr14  T13  n14  VSS sky130_fd_pr__res_high_po_1p41 l=3.1
-xr15  n14  n15  VSS sky130_fd_pr__res_high_po_1p41 l=3.1
-xr16  n15  top  VSS sky130_fd_pr__res_high_po_1p41 l=3.1
+xr1   bot  n1   VSS sky130_fd_pr__res_high_po_1p41 l=3.1 ; 1 kohm, 1.41 um wide for tap matching
+xr2   n1   n2   VSS sky130_fd_pr__res_high_po_1p41 l=3.1 ; as xr1
+xr3   n2   T3   VSS sky130_fd_pr__res_high_po_1p41 l=3.1 ; as xr1
+xr4   T3   n4   VSS sky130_fd_pr__res_high_po_1p41 l=3.1 ; as xr1
+xr5   n4   T5   VSS sky130_fd_pr__res_high_po_1p41 l=3.1 ; as xr1
+xr6   T5   n6   VSS sky130_fd_pr__res_high_po_1p41 l=3.1 ; as xr1
+xr7   n6   T7   VSS sky130_fd_pr__res_high_po_1p41 l=3.1 ; as xr1
+xr8   T7   n8   VSS sky130_fd_pr__res_high_po_1p41 l=3.1 ; as xr1
+xr9   n8   T9   VSS sky130_fd_pr__res_high_po_1p41 l=3.1 ; as xr1
+xr10  T9   n10  VSS sky130_fd_pr__res_high_po_1p41 l=3.1 ; as xr1
+xr11  n10  T11  VSS sky130_fd_pr__res_high_po_1p41 l=3.1 ; as xr1
+xr12  T11  n12  VSS sky130_fd_pr__res_high_po_1p41 l=3.1 ; as xr1
+xr13  n12  T13  VSS sky130_fd_pr__res_high_po_1p41 l=3.1 ; as xr1
+xr14  T13  n14  VSS sky130_fd_pr__res_high_po_1p41 l=3.1 ; as xr1
+xr15  n14  n15  VSS sky130_fd_pr__res_high_po_1p41 l=3.1 ; as xr1
+xr16  n15  top  VSS sky130_fd_pr__res_high_po_1p41 l=3.1 ; as xr1
 
 * Wire estimates
 cw_top  top  VSS 5f

@@ -31,7 +31,7 @@ VINN  ----+-|-|----------|------------------+ |   +---------+
 
 ## Results
 
-The table gives the figures of the specification's rows and the project's own rows. Every figure comes from a schematic simulation (junction areas and estimated wire loads, no extracted layout) in the `signoff run signoff/valor_stage.toml` of `.ci/run` on a clean clone of commit 6732cba. Later commits change only documents, the pending list, and one bench setting that declares the pedestal figure as printed in mV. The worst corner is taken over tt, ss_cold and ff_hot. The real-number model, the layout and the planted faults are not built yet, and their rows stand in `signoff/pending`.
+The table gives the figures of the specification's rows and the project's own rows. Every figure comes from a schematic simulation (junction areas and estimated wire loads, no extracted layout) in the `signoff run signoff/valor_stage.toml` of `.ci/run` on a clean clone of commit 6732cba. Later commits change only documents, the pending list, comments in two netlists, and one bench setting that declares the pedestal figure as printed in mV. The worst corner is taken over tt, ss_cold and ff_hot. The real-number model, the layout and the planted faults are not built yet, and their rows stand in `signoff/pending`.
 
 | Row | Limit | tt | Worst (corner) | Bench |
 |---|---|---|---|---|

@@ -8,7 +8,9 @@ valor-stage design notes
 ========================
 
 Each note gives a failure met while building the stage, its cause and the
-fix. Figures come from schematic simulations at the corner named.
+fix. Figures come from schematic simulations at the corner named. Where a
+note names a bench, the figure is from that bench of the project; otherwise
+it is from a scratch deck that is not kept in the project.
 
 1. MDAC array
 =============
@@ -40,9 +42,11 @@ the switch that is still on, and nothing would cancel.
 The OTA outputs were first held at VCM only while P1 was high. Between the
 P1 fall and the P2 rise the OTA ran open loop for 5 ns on the charge that the
 opening input switches left on the summing nodes, and the differential output
-had moved by up to 194 mV when P2 rose (stage bench, tt). The reset is now
-RST = OTARST or not P2, so the outputs stay at VCM through both non-overlap
-gaps.
+had moved by up to 194 mV when P2 rose (stage bench, tt). The reset now
+covers both non-overlap gaps (RST = OTARST or not P2). The output when P2
+rises is still 50 to 116 mV over the corners (stage bench), because the OTA,
+driven by the same charge, pulls against reset switches of about 2 kΩ.
+Stronger reset switches are not made yet.
 
 2. OTA, CMFB and bias
 =====================
@@ -151,6 +155,23 @@ every code equals the ideal one. The stage, wake, offset and pedestal benches
 run at 1e-4. The pedestal bench showed the same cause: at the default reltol
 its step moved from 5 µV to 190 µV with the time step.
 
+4.2 Reference taken at the source
+---------------------------------
+
+The first stage runs showed a residue error of 0.78 mV at tt, growing with
+the code D by about 0.26 mV a level. The ideal residue had been computed with
+VREF at the bench sources, while the stage's own ladder current through the
+20 Ω source resistors lowers the reference at its pins by about 1 mV. The
+stage and wake benches now take VREF at the stage pins, which is what the
+DAC subtracts, and the error fell to 0.16 mV.
+
+4.3 Stage run over the time-out
+-------------------------------
+
+At reltol 1e-4 the stage run at 2.5 MS/s did not finish within the default
+30 minutes. The stage bench is allowed 60 minutes and the wake bench 45. The
+run time itself stands open in the pending list.
+
 5. Sequencer
 ============
 
@@ -170,7 +191,17 @@ Yosys first mapped to an lpflow isolation cell, which the stage has no
 supply for. The synthesis excludes the lpflow and probe cells, as the stock
 flow does, and splits buses so that the CDL has no bracketed net names.
 
-5.3 Removal check at the counter reset
+5.3 Sequencer benches that judged no netlist
+--------------------------------------------
+
+The first sequencer and flow benches ran the RTL and synthesised it again
+inside the flow, so their figures were not those of the netlist that the
+stage simulates, and signoff refused them. The sequencer bench now also runs
+the vs_seq netlist on transistors in ngspice (release, eighth-edge READY and
+a 200 ns PD pulse), and the flow bench checks that netlist against the
+synthesised Verilog and places and routes that same netlist.
+
+5.4 Removal check at the counter reset
 --------------------------------------
 
 The flow found removal misses of up to -0.114 ns at the counter's reset pins

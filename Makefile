@@ -10,6 +10,9 @@ export TMPDIR := /tmp
 
 .PHONY: all stage corners wake test unit signoff clean layout extract model datasheet
 
+LAYOUT_CELLS := vs_mdac_array vs_ota vs_cmfb
+MAGICRC      := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
 all: seq
 
 include flow/seq.mk
@@ -29,9 +32,27 @@ wake: seq
 	$(SIGNOFF) sim $(CONFIG) wake --corner $(CORNER)
 
 #==============================================================================
+# Drawn core
+#==============================================================================
+# Each script draws its block from the kit's generators and writes the GDS
+# into the folder that Magic runs in.
+layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl \
+	    < /dev/null > $*.log 2>&1 || { tail -20 $*.log; exit 1; }
+	@test -s $@ || { echo "$@ was not written" >&2; exit 1; }
+
+extract: layout
+	for cell in $(LAYOUT_CELLS); do \
+	    $(SIGNOFF) extract signoff/$$cell.toml $$cell || exit 1; \
+	done
+
+#==============================================================================
 # Parts not built yet
 #==============================================================================
-layout extract model datasheet:
+model datasheet:
 	@echo "make $@: not built yet, see signoff/pending" >&2
 	@exit 1
 
@@ -43,7 +64,7 @@ test: unit seq signoff
 unit:
 	tclsh tests/all.tcl
 
-signoff: seq
+signoff: seq layout
 	@status=0; \
 	for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
 	    $(SIGNOFF) run $$config || status=1; \

@@ -32,12 +32,18 @@ xd5     d4    VSS VSS VDD VDD d5    sky130_fd_sc_hd__clkdlybuf4s50_1
 xd6     d5    VSS VSS VDD VDD d6    sky130_fd_sc_hd__clkdlybuf4s50_1
 xd7     d6    VSS VSS VDD VDD d7    sky130_fd_sc_hd__clkdlybuf4s50_1
 xd8     d7    VSS VSS VDD VDD d8    sky130_fd_sc_hd__clkdlybuf4s50_1
+xd9     d8    VSS VSS VDD VDD d9    sky130_fd_sc_hd__clkdlybuf4s50_1
+xd10    d9    VSS VSS VDD VDD d10   sky130_fd_sc_hd__clkdlybuf4s50_1
+xd11    d10   VSS VSS VDD VDD d11   sky130_fd_sc_hd__clkdlybuf4s50_1
+xd12    d11   VSS VSS VDD VDD d12   sky130_fd_sc_hd__clkdlybuf4s50_1
 
 * CS rises with P1E and falls about 1 ns after it
 xcs     P1E   d2     VSS VSS VDD VDD CS    sky130_fd_sc_hd__or2_4
 
-* STRB rises about 3 ns after the P1E fall and drops with the P1E rise
-xstrb   P1E   d8     VSS VSS VDD VDD STRB  sky130_fd_sc_hd__nor2_4
+* STRB rises about 4.5 ns after the P1E fall and drops with the P1E rise
+* The comparator plates need the time to settle onto their taps, and the
+* decision still lands about 2 ns before P2 rises at ss_cold.
+xstrb   P1E   d12    VSS VSS VDD VDD STRB  sky130_fd_sc_hd__nor2_4
 
 *------------------------------------------------------------------------------
 * Wire estimates

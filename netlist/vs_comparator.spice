@@ -26,31 +26,31 @@ xtapd   tapb  VSS VSS VDD VDD tapd  sky130_fd_sc_hd__inv_1
 *------------------------------------------------------------------------------
 
 * Input-side plates
-* The two plates sit at different voltages (up to 1.09 V against 0.71 V on
-* the outer comparators), so any difference in the impedance behind them
-* turns common-mode kickback into offset. PMOS three times the NMOS makes each
-* gate's resistance symmetric about 0.9 V (4.6 kohm peak, 2.3 kohm at 0.8 V
-* and at 1.1 V), so the two plates of a comparator see equal impedance.
-xtnp    INP   trk   ap   VSS sky130_fd_pr__nfet_01v8 w=2  l=0.15 nf=2 ad=0.29 as=0.58 pd=0.58 ps=5.16 ; track, a 0.5 ns time constant at most
-xtpp    INP   trkb  ap   VDD sky130_fd_pr__pfet_01v8 w=6  l=0.15 nf=2 ad=0.87 as=1.74 pd=0.58 ps=13.16 ; symmetric resistance about 0.9 V
-xtnn    INN   trk   an   VSS sky130_fd_pr__nfet_01v8 w=2  l=0.15 nf=2 ad=0.29 as=0.58 pd=0.58 ps=5.16 ; track, a 0.5 ns time constant at most
-xtpn    INN   trkb  an   VDD sky130_fd_pr__pfet_01v8 w=6  l=0.15 nf=2 ad=0.87 as=1.74 pd=0.58 ps=13.16 ; symmetric resistance about 0.9 V
-xsnp    TAPP  tap   ap   VSS sky130_fd_pr__nfet_01v8 w=2  l=0.15 nf=2 ad=0.29 as=0.58 pd=0.58 ps=5.16 ; tap, as track, light load on the ladder
-xspp    TAPP  tapb  ap   VDD sky130_fd_pr__pfet_01v8 w=6  l=0.15 nf=2 ad=0.87 as=1.74 pd=0.58 ps=13.16 ; symmetric resistance about 0.9 V
-xsnn    TAPN  tap   an   VSS sky130_fd_pr__nfet_01v8 w=2  l=0.15 nf=2 ad=0.29 as=0.58 pd=0.58 ps=5.16 ; tap, as track, light load on the ladder
-xspn    TAPN  tapb  an   VDD sky130_fd_pr__pfet_01v8 w=6  l=0.15 nf=2 ad=0.87 as=1.74 pd=0.58 ps=13.16 ; symmetric resistance about 0.9 V
+* LVT transmission gates, because standard-Vt gates measured 300 kohm at
+* 0.9 V at ss_cold. The pfet is four times the nfet, so the track and tap
+* resistance stays within 1.0 to 2.0 kohm over 0.7 to 1.1 V at ss_cold and the
+* two plates of an outer comparator see nearly equal impedance at the strobe.
+xtnp    INP   trk   ap   VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 ; track, 2 kohm worst at ss_cold, 0.25 ns on the plate
+xtpp    INP   trkb  ap   VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; LVT pfet needs l >= 0.35, carries the upper half
+xtnn    INN   trk   an   VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 ; as xtnp
+xtpn    INN   trkb  an   VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; as xtpp
+xsnp    TAPP  tap   ap   VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 ; tap, plate settled within 2 ns at ss_cold
+xspp    TAPP  tapb  ap   VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; as xtpp
+xsnn    TAPN  tap   an   VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 ; as xsnp
+xspn    TAPN  tapb  an   VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; as xtpp
 
 * Sampling capacitors, 100 fF each
 xcp     ap    gp   sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 ; 100 fF, kT/C of 0.2 mV
 xcn     an    gn   sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 ; matched to xcp
 
 * Gate-side plates to VCM
-* Minimum switches: they only reset 110 fF within P1E, and their channel
+* LVT as well: the minimum standard-Vt pair measured 1.9 Mohm at ss_cold, a
+* 220 ns reset that left the previous sample on the gates. Their channel
 * charge at the sampling edge lands on both gates alike.
-xgnp    VCM   P1E   gp   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum width
-xgpp    VCM   p1eb  gp   VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; opposite channel charge to the NMOS
-xgnn    VCM   P1E   gn   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum width
-xgpn    VCM   p1eb  gn   VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; opposite channel charge to the NMOS
+xgnp    VCM   P1E   gp   VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 7 kohm with the p half at ss_cold, 1 ns on 120 fF
+xgpp    VCM   p1eb  gp   VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; opposite channel charge to the nfet
+xgnn    VCM   P1E   gn   VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as xgnp
+xgpn    VCM   p1eb  gn   VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as xgpp
 
 *------------------------------------------------------------------------------
 * StrongARM

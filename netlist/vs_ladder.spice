@@ -6,10 +6,13 @@
 
 * Reference cut switches
 * Both ends open in power-down, so neither reference carries current. Their
-* on-resistance (about 250 ohm together) shrinks every tap difference by 1.5 %.
-xtop  top  PDS  VREFP VDD sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=10 ad=8.7  as=10.44 pd=2.9  ps=27.48 ; Vsg 1.2 V, about 150 ohm
-xbot  bot  pdsb VREFN VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4  ad=2.32 as=3.48  pd=1.16 ps=17.74 ; Vgs 1.2 V, about 100 ohm
-xinv  PDS  VSS  VSS   VDD VDD pdsb sky130_fd_sc_hd__inv_1
+* resistance in series with the 16 kohm string shrinks every tap difference,
+* so they are LVT and wide: about 80 ohm together at ss and 85 C, which moves
+* the +/-375 mV thresholds inward by under 2 mV.
+xtop  top  pdst VREFP VDD sky130_fd_pr__pfet_01v8_lvt w=200 l=0.35 nf=20 ad=29 as=31.9 pd=202.9 ps=223.2 ; 41 ohm at ss and 85 C with Vsg of 1.2 V
+xbot  bot  pdsb VREFN VSS sky130_fd_pr__nfet_01v8_lvt w=50  l=0.15 nf=10 ad=7.25 as=8.7 pd=55.8 ps=66.96 ; 42 ohm at ss and 85 C with Vgs of 1.1 V
+xinv  PDS  VSS  VSS   VDD VDD pdsb sky130_fd_sc_hd__inv_2
+xbuf  PDS  VSS  VSS   VDD VDD pdst sky130_fd_sc_hd__buf_2
 
 * Sixteen segments of 1 kohm
 * 16 kohm draws 37 uA (44 uW from VREFP, 22 uW net at tt). It leaves at most

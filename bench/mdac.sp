@@ -1,0 +1,138 @@
+valor-stage MDAC residue at full output swing, codes forced
+*------------------------------------------------------------------------------
+* mdac.sp  Residue error with the output at +/-0.6 V differential
+*------------------------------------------------------------------------------
+.include netlist/vs_mdac.spice
+
+*==============================================================================
+* Timing and cases
+*==============================================================================
+* Each conversion puts the residue at +0.6 or -0.6 V: full-scale inputs with
+* the outer codes, then half-scale inputs with codes +1 and -1.
+.param period = 400n
+.param t0     = 2n
+.param tedge  = 0.5n
+.param tnov   = 5n
+.param vicm   = 0.9
+.param lev0   = 0.6
+.param lev1   = -0.6
+.param lev2   = 0.3
+.param lev3   = -0.3
+.func tstep(j) {t0+(j-0.25)*period}
+.func tcode(j) {t0+j*period+50n}
+.csparam tstop = {t0+4*period}
+
+*==============================================================================
+* Supplies, references and bias
+*==============================================================================
+vvdd   vdd    0 {vdd}
+vbench vddb   0 {vdd}
+vvrefp vrefps 0 1.2
+vvrefn vrefns 0 0.6
+vvcm   vcms   0 0.9
+rrefp  vrefps vrefp 20
+rrefn  vrefns vrefn 20
+rcm    vcms   vcm   20
+crefp  vrefp  0 100p
+crefn  vrefn  0 100p
+ccm    vcm    0 100p
+ibias  vddb   ibias 10u
+
+*==============================================================================
+* Phases and codes through kit inverters
+*==============================================================================
+vph1   ph1n  0 pulse({vdd} 0 {t0}          {tedge} {tedge} {period/2-tnov-tedge}   {period})
+vph1e  ph1en 0 pulse({vdd} 0 {t0}          {tedge} {tedge} {period/2-2*tnov-tedge} {period})
+vph2   ph2n  0 pulse({vdd} 0 {t0+period/2} {tedge} {tedge} {period/2-tnov-tedge}   {period})
+vhi    hi    0 {vdd}
+xiph1  ph1n  0 0 vddb vddb ph1    sky130_fd_sc_hd__inv_4
+xiph1e ph1en 0 0 vddb vddb ph1e   sky130_fd_sc_hd__inv_4
+xiph2  ph2n  0 0 vddb vddb ph2    sky130_fd_sc_hd__inv_4
+xipds  hi    0 0 vddb vddb pds    sky130_fd_sc_hd__inv_1
+xirst  hi    0 0 vddb vddb otarst sky130_fd_sc_hd__inv_1
+
+* Codes +3, -3, +1, -1 (thermometer c0 to c5), changed during PH1
+vc01n  c01n  0 pwl(0 0 {tcode(1)} 0 {tcode(1)+tedge} {vdd} {tcode(2)} {vdd} {tcode(2)+tedge} 0)
+vc23n  c23n  0 pwl(0 0 {tcode(1)} 0 {tcode(1)+tedge} {vdd} {tcode(2)} {vdd} {tcode(2)+tedge} 0
++                  {tcode(3)} 0 {tcode(3)+tedge} {vdd})
+vc45n  c45n  0 pwl(0 0 {tcode(1)} 0 {tcode(1)+tedge} {vdd})
+xic0   c01n  0 0 vddb vddb c0 sky130_fd_sc_hd__inv_1
+xic1   c01n  0 0 vddb vddb c1 sky130_fd_sc_hd__inv_1
+xic2   c23n  0 0 vddb vddb c2 sky130_fd_sc_hd__inv_1
+xic3   c23n  0 0 vddb vddb c3 sky130_fd_sc_hd__inv_1
+xic4   c45n  0 0 vddb vddb c4 sky130_fd_sc_hd__inv_1
+xic5   c45n  0 0 vddb vddb c5 sky130_fd_sc_hd__inv_1
+
+*==============================================================================
+* Input through 50 ohm
+*==============================================================================
+vinp vinps 0 pwl(0 {vicm+lev0/2}
++ {tstep(1)} {vicm+lev0/2} {tstep(1)+tedge} {vicm+lev1/2}
++ {tstep(2)} {vicm+lev1/2} {tstep(2)+tedge} {vicm+lev2/2}
++ {tstep(3)} {vicm+lev2/2} {tstep(3)+tedge} {vicm+lev3/2})
+vinn vinns 0 pwl(0 {vicm-lev0/2}
++ {tstep(1)} {vicm-lev0/2} {tstep(1)+tedge} {vicm-lev1/2}
++ {tstep(2)} {vicm-lev1/2} {tstep(2)+tedge} {vicm-lev2/2}
++ {tstep(3)} {vicm-lev2/2} {tstep(3)+tedge} {vicm-lev3/2})
+rinp vinps vinp 50
+rinn vinns vinn 50
+
+*==============================================================================
+* MDAC with its clocks, decode and bias
+*==============================================================================
+xclk  ph1 ph1e ph2 pds otarst p1 p1e p2 rst cs strb vdd 0 vs_clocks
+xdec  c0 c1 c2 c3 c4 c5 p2 up1 dn1 mid1 up2 dn2 mid2 up3 dn3 mid3 vdd 0 vs_decode
+xmdac vinp vinn vcm vrefp vrefn resp resn p1 p1e p2 rst pds
++     up1 dn1 mid1 up2 dn2 mid2 up3 dn3 mid3 nref nb nc pb pc vdd 0 vs_mdac
+xbias ibias pds nref nb nc pb pc vddb 0 vs_bias
+cresp resp 0 0.5p
+cresn resn 0 0.5p
+
+*==============================================================================
+* Run and measure
+*==============================================================================
+* Residue just before each PH2 fall against 4*VIN - D*VREF, with the input
+* at the P1E fall and the reference at the pins.
+.control
+set num_threads=1
+save v(vinp) v(vinn) v(resp) v(resn) v(vrefp) v(vrefn) v(p1e) v(p2)
+tran 0.2n $&tstop 0 10n
+let vin  = v(vinp) - v(vinn)
+let res  = v(resp) - v(resn)
+let vref = v(vrefp) - v(vrefn)
+let code = vector(4)
+let code[0] = 3
+let code[1] = -3
+let code[2] = 1
+let code[3] = -1
+let error = vector(4)
+let residue = vector(4)
+let k = 0
+while k < 4
+  let n = k + 1
+  meas tran ts when v(p1e)=0.9 fall=$&n
+  meas tran te when v(p2)=0.9 fall=$&n
+  let tend = te - 2n
+  meas tran vs find vin at=$&ts
+  meas tran rs find res at=$&tend
+  meas tran vr find vref at=$&tend
+  let residue[k] = rs
+  let error[k] = 1e3 * abs(rs - (4 * vs - code[k] * vr)) / 4
+  let k = k + 1
+end
+let e = error[0]
+echo "error_pos_fs_mv = $&e"
+let e = error[1]
+echo "error_neg_fs_mv = $&e"
+let e = error[2]
+echo "error_pos_half_mv = $&e"
+let e = error[3]
+echo "error_neg_half_mv = $&e"
+let r = vecmin(residue)
+echo "residue_low_v = $&r"
+let r = vecmax(residue)
+echo "residue_high_v = $&r"
+let worst = vecmax(error)
+echo "full_swing_error_mv = $&worst"
+.endc
+.end

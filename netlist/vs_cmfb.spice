@@ -62,15 +62,4 @@ XMTH  RCN  P2B  CMC  VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 
 XMPA  CMC  PDS  NREF VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; TG, holds the sinks at the reference gate voltage
 XMPB  CMC  PDSB NREF VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; p half
 
-*==============================================================================
-* Wire estimates
-*==============================================================================
-CWRPP RPP  VSS 2f
-CWRCP RCP  VSS 2f
-CWRPN RPN  VSS 2f
-CWRCN RCN  VSS 2f
-CWCMC CMC  VSS 4f
-CWREF REF  VSS 2f
-CWP2B P2B  VSS 2f
-
 .ends vs_cmfb

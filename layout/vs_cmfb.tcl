@@ -151,6 +151,8 @@ proc draw_device {spec x y row rail_y} {
     lassign $spec name device w l left right gate
     place $name $device [list w $w l $l] $x $y
 
+    # Offsets from the diffusion centre, as the generator draws one finger
+    # in its guard ring
     set sd      [expr {$l / 2.0 + 0.145}]
     set ring_x  [expr {$l / 2.0 + 0.63}]
     if {$row eq "n"} {
@@ -286,6 +288,7 @@ foreach net $tracks {
                 [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] [expr {$y + $half}]
 }
 
+# Contacts
 foreach contact $contacts {
     rect {*}$contact
 }

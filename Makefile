@@ -8,7 +8,7 @@ SIGNOFF ?= signoff
 
 export TMPDIR := /tmp
 
-.PHONY: all stage corners wake test unit signoff clean layout extract model datasheet
+.PHONY: all stage corners crossings wake test unit signoff clean layout extract model datasheet
 
 LAYOUT_CELLS := vs_mdac_array vs_ota vs_cmfb
 MAGICRC      := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -30,6 +30,14 @@ corners: seq
 
 wake: seq
 	$(SIGNOFF) sim $(CONFIG) wake --corner $(CORNER)
+
+# The two crossings that the supply and temperature ranges allow, run once
+# outside CI and recorded in the design review
+crossings: seq layout
+	for bench in stage wake; do \
+	    $(SIGNOFF) sim $(CONFIG) $$bench --corner ss_cold --at temp=85 --at vdd=1.71 --at fs_mhz=2.5 || exit 1; \
+	    $(SIGNOFF) sim $(CONFIG) $$bench --corner ff_hot --at temp=-20 --at vdd=1.71 --at fs_mhz=2.5 || exit 1; \
+	done
 
 #==============================================================================
 # Drawn core

@@ -80,7 +80,8 @@ rinn vinns vinn 50
 *==============================================================================
 * MDAC with its clocks, decode and bias
 *==============================================================================
-xclk  ph1 ph1e ph2 pds otarst p1 p1e p2 rst cs strb vdd 0 vs_clocks
+xclk  ph1 ph1e ph2 pds otarst p1 p1e p1eb p2 rst trk trkb tap tapb strb
++      vdd 0 vs_clocks
 xdec  c0 c1 c2 c3 c4 c5 p2 up1 dn1 mid1 up2 dn2 mid2 up3 dn3 mid3 vdd 0 vs_decode
 xmdac vinp vinn vcm vrefp vrefn resp resn p1 p1e p2 rst pds
 +     up1 dn1 mid1 up2 dn2 mid2 up3 dn3 mid3 nref nb nc pb pc vdd 0 vs_mdac

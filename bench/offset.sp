@@ -8,8 +8,9 @@ valor-stage offset of the +375 mV comparator
 .option reltol=1e-4
 
 .param vicm   = 0.9
-.param vstart = 0.300
-.param vstep  = 0.010
+.csparam vcommon = {vicm}
+.csparam vhalf = {vdd/2}
+.param vtest  = 0.375
 
 *------------------------------------------------------------------------------
 * Supplies and references
@@ -23,32 +24,41 @@ rrefn   refn_s vrefn  10
 rvcm    vcm_s  vcm    10
 
 *------------------------------------------------------------------------------
-* Comparator phases at 2.5 MS/s through kit inverters
+* Phases at 2.5 MS/s through kit inverters and the stage's clock block
 *------------------------------------------------------------------------------
+* Each run starts in the sampling phase, whose operating point has the plates
+* settled and the StrongARM in reset, so P1E can fall after 20 ns. STRB rises
+* with the P1 fall, and the latch is read 40 ns later.
+.param period = 400n
+.param tedge  = 0.5n
+.param tfall  = 20n
+.param tnov   = 5n
+vph1    ph1n   0      pulse(0 {vdd} {tfall+tnov}   {tedge} {tedge} {period/2+tnov-tedge}   {period})
+vph1e   ph1en  0      pulse(0 {vdd} {tfall}        {tedge} {tedge} {period/2+2*tnov-tedge} {period})
+vph2    ph2n   0      pulse({vdd} 0 {tfall+2*tnov} {tedge} {tedge} {period/2-tnov-tedge}   {period})
+vhi     hi     0      {vdd}
+xiph1   ph1n   0 0 vdd vdd ph1    sky130_fd_sc_hd__inv_4
+xiph1e  ph1en  0 0 vdd vdd ph1e   sky130_fd_sc_hd__inv_4
+xiph2   ph2n   0 0 vdd vdd ph2    sky130_fd_sc_hd__inv_4
+xipds   hi     0 0 vdd vdd pds    sky130_fd_sc_hd__inv_1
+xirst   hi     0 0 vdd vdd otarst sky130_fd_sc_hd__inv_1
+xclk    ph1 ph1e ph2 pds otarst p1 p1e p1eb p2 rst trk trkb tap tapb strb
++       vdd 0 vs_clocks
 
-* P1E falls at 190 ns, CS 1 ns later and STRB rises 3 ns after P1E, as in
-* the stage. Each source is the inverse of its phase.
-vp1eb   p1eb   0      pulse(0 {vdd} 190n 0.2n 0.2n 209.8n 400n)
-vcsb    csb    0      pulse(0 {vdd} 191n 0.2n 0.2n 208.8n 400n)
-vstrbb  strbb  0      pulse({vdd} 0 193n 0.2n 0.2n 206.8n 400n)
-vpdb    pdb    0      {vdd}
-xip1e   p1eb   0 0 vdd vdd p1e    sky130_fd_sc_hd__inv_4
-xics    csb    0 0 vdd vdd cs     sky130_fd_sc_hd__inv_4
-xistrb  strbb  0 0 vdd vdd strb   sky130_fd_sc_hd__inv_4
-xipd    pdb    0 0 vdd vdd pds    sky130_fd_sc_hd__inv_1
-
-* Five more comparators on each line
-cl_p1e  p1e    0      40f
-cl_cs   cs     0      40f
-cl_strb strb   0      45f
+* Gates of the other five comparators on each control
+cl_p1e  p1e    0      15f
+cl_p1eb p1eb   0      60f
+cl_trk  trk    0      25f
+cl_trkb trkb   0      240f
+cl_tap  tap    0      25f
+cl_tapb tapb   0      240f
+cl_strb strb   0      115f
 
 *------------------------------------------------------------------------------
-* Input ramp through 50 ohm
+* Input through 50 ohm
 *------------------------------------------------------------------------------
-
-* The ramp reaches vstart + n*vstep at the P1E fall of period n (190 ns + nT)
-vinp    inp_s  0      pwl(190n {vicm+0.5*vstart} 16.19u {vicm+0.5*(vstart+40*vstep)})
-vinn    inn_s  0      pwl(190n {vicm-0.5*vstart} 16.19u {vicm-0.5*(vstart+40*vstep)})
+vinp    inp_s  0      {vicm+0.5*vtest}
+vinn    inn_s  0      {vicm-0.5*vtest}
 rinp    inp_s  inp    50
 rinn    inn_s  inn    50
 
@@ -60,127 +70,62 @@ cl_inn  inn    0      150f
 * Ladder, comparator c5 and its decode gates
 *------------------------------------------------------------------------------
 xlad    vrefp vrefn pds t3 t5 t7 t9 t11 t13 vdd 0 vs_ladder
-xc5     inp inn t13 t3 vcm p1e cs strb c5 vdd 0 vs_comparator
+xc5     inp inn t13 t3 vcm p1e p1eb trk trkb tap tapb strb c5 vdd 0 vs_comparator
 
 * C5 enters three gates of the decode, held idle here
-xup3    0   c5  0 0 vdd vdd up3   sky130_fd_sc_hd__and2_2
-xdn3    vdd c5  0 0 0 vdd vdd dn3 sky130_fd_sc_hd__nor3b_2
-xmid3   c5  vdd 0 0 0 vdd vdd mid3 sky130_fd_sc_hd__and3b_2
+xup3    0   c5  0 0 vdd vdd up3   sky130_fd_sc_hd__and2_1
+xdn3    vdd c5  0 0 0 vdd vdd dn3 sky130_fd_sc_hd__nor3b_1
+xmid3   c5  vdd 0 0 0 vdd vdd mid3 sky130_fd_sc_hd__and3b_1
 
+*------------------------------------------------------------------------------
+* Bisection
+*------------------------------------------------------------------------------
+* One decision a run, from the input held at the midpoint of the window. The
+* input sources are altered in place, because a reset costs more than the
+* run. Seven
+* halvings of +/-48 mV (six sigma of the design) place the trip point within
+* 0.4 mV. A trip point outside the window gives no figure, so it fails.
 .control
 set num_threads=1
-
-*------------------------------------------------------------------------------
-* Coarse pass, 16 periods from 75 mV below the nominal threshold
-*------------------------------------------------------------------------------
-
-* One decision a period. 10 mV a period finds the step that flips, and the
-* fine pass then moves 0.5 mV a period, which places the trip point within
-* 0.25 mV.
-
-* Each measure that can fail gets a sentinel first, because a failed measure
-* leaves the vector as it was.
-tran 5n 6.4u
-let vhalf = 0.5*v(vdd)[0]
-let ok = 1
-let coarse_rise = -1
-let coarse_last = -1
-
-* The SR latch starts from an operating point, so it is read only after the
-* first decision. Exactly one crossing after that means a clean flip.
-meas tran coarse_out0 find v(c5) at=300n
-meas tran coarse_rise when v(c5)=vhalf rise=1 from=300n
-meas tran coarse_last when v(c5)=vhalf cross=last
-
-if coarse_out0 > vhalf
-  echo offset bench: the coarse ramp starts above the trip point
-  let ok = 0
-end
-if coarse_rise < 0
-  echo offset bench: the coarse ramp never reaches the trip point
-  let ok = 0
-end
-if coarse_last > coarse_rise
-  echo offset bench: the coarse pass flipped more than once
-  let ok = 0
-end
-let ncoarse = floor(coarse_rise/400e-9)
-if ncoarse < 1
-  let ok = 0
-end
-
-*------------------------------------------------------------------------------
-* Fine pass, 24 periods from 1.5 mV below the last low step
-*------------------------------------------------------------------------------
-let vfine = 0.300 + (ncoarse - 1)*0.010 - 0.0015
-let nfine = -1
-if ok > 0
-
-* Vectors stay with the plot of their own run, so the flag and the ramp start
-* are carried across as variables.
-  set okflag = $&ok
-  set rampstart = $&vfine
-  alterparam vstart = $&vfine
-  alterparam vstep = 0.0005
-  reset
-  tran 5n 9.6u
-  let vhalf = 0.5*v(vdd)[0]
-  let ok = $okflag
-  let vfine = $rampstart
-  let fine_rise = -1
-  let fine_last = -1
-  let strb_rise = -1
-  let on_fall = -1
-
-  meas tran fine_out0 find v(c5) at=300n
-  meas tran fine_rise when v(c5)=vhalf rise=1 from=300n
-  meas tran fine_last when v(c5)=vhalf cross=last
-  meas tran tap_hi find v(t13) at=100n
-  meas tran tap_lo find v(t3) at=100n
-
-  if fine_out0 > vhalf
-    echo offset bench: the fine ramp starts above the trip point
-    let ok = 0
+save v(c5) v(t13) v(t3)
+let window = 0.048
+let nominal = 0.375
+let lower = nominal - window
+let upper = nominal + window
+let tapdiff = 0
+let pass = 0
+while pass < 7
+  let mid = (lower + upper) / 2
+  let vplus = vcommon + mid / 2
+  let vminus = vcommon - mid / 2
+  alter vinp dc = $&vplus
+  alter vinn dc = $&vminus
+  tran 0.2n 65n 0 5n
+  meas tran out find v(c5) at=65n
+  meas tran tap_hi find v(t13) at=15n
+  meas tran tap_lo find v(t3) at=15n
+  let tapdiff = tap_hi - tap_lo
+  if out > vhalf
+    let upper = mid
+  else
+    let lower = mid
   end
-  if fine_rise < 0
-    echo offset bench: the fine ramp never reaches the trip point
-    let ok = 0
-  end
-  if fine_last > fine_rise
-    echo offset bench: the fine pass flipped more than once
-    let ok = 0
-  end
-  let nfine = floor(fine_rise/400e-9)
-  if nfine < 1
-    let ok = 0
-  end
-
-* Decision time two fine steps past the trip, about 1 mV of overdrive
-  let tdec0 = (nfine + 2)*400e-9
-  if nfine < 22
-    meas tran strb_rise when v(strb)=vhalf rise=1 from=$&tdec0
-    meas tran on_fall when v(xc5.on)=vhalf fall=1 from=$&tdec0
-  end
+  destroy
+  let pass = pass + 1
 end
 
 *------------------------------------------------------------------------------
 * Figures
 *------------------------------------------------------------------------------
-if ok > 0
-  let trip_mv = 1000*(vfine + (nfine - 0.5)*0.0005)
-  let tap_mv = 1000*(tap_hi - tap_lo)
+if (upper < nominal + window) & (lower > nominal - window)
+  let trip_mv = 500 * (lower + upper)
+  let tap_mv = 1000 * tapdiff
   let offset_mv = trip_mv - tap_mv
   echo trip_mv = $&trip_mv
   echo tap_mv = $&tap_mv
   echo offset_mv = $&offset_mv
-  if on_fall > strb_rise
-    if strb_rise > 0
-      let decision_ns = 1e9*(on_fall - strb_rise)
-      echo decision_ns = $&decision_ns
-    end
-  end
 else
-  echo offset bench: no valid trip point, no figure printed
+  echo offset bench: the trip point lies outside the +/-48 mV window, no figure printed
 end
 .endc
 

@@ -45,14 +45,14 @@ xseq ph1 pd pd_sync otarst ready vdd 0 vs_seq
 *==============================================================================
 * Phase gates of vs_clocks that take PH1, PD_SYNC and OTARST, with PH1E and
 * PH2 held low
-xlp1   pd_sync ph1     0 0 vdd vdd lp1  sky130_fd_sc_hd__and2b_4
+xlp1   pd_sync ph1     0 0 vdd vdd lp1  sky130_fd_sc_hd__and2b_1
 xlp1e  0       pd_sync 0 0 vdd vdd lp1e sky130_fd_sc_hd__or2_4
-xlp2   pd_sync 0       0 0 vdd vdd lp2  sky130_fd_sc_hd__and2b_4
-xlrst  lp1     otarst  0 0 vdd vdd lrst sky130_fd_sc_hd__or2_4
+xlp2   pd_sync 0       0 0 vdd vdd lp2  sky130_fd_sc_hd__and2b_2
+xlrst  otarst  0       0 0 vdd vdd lrst sky130_fd_sc_hd__nand2b_2
 
-* Ladder cut-off switch and its inverter, channel tied to the supply
-xlcut  vdd pd_sync vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=10 ad=8.7 as=10.44 pd=2.9 ps=27.48 ; vs_ladder top switch
-xlinv  pd_sync 0 0 vdd vdd lpdsb sky130_fd_sc_hd__inv_1
+* Ladder cut-switch drivers
+xlbuf  pd_sync 0 0 vdd vdd lpdst sky130_fd_sc_hd__buf_4
+xlinv  pd_sync 0 0 vdd vdd lpdsb sky130_fd_sc_hd__inv_4
 
 * CMFB power-down gates, widths summed by type
 xlcmn  0   pd_sync 0   0   sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; three n devices

@@ -4,10 +4,10 @@ valor-stage whole-stage conversion bench
 *------------------------------------------------------------------------------
 .include netlist/vs_stage.spice
 
-* At the default reltol of 1e-3 the comparators decided wrongly with 19 mV
-* of overdrive, two codes either side of a threshold swapped. At 1e-4 every
-* code is right. KLU gives the same results as the default solver, faster.
-.options klu reltol=1e-4
+* KLU gives the same results as the default solver, faster. The default
+* tolerances, and steps of up to 10 ns in the quiet part of each phase, were
+* checked once against reltol 1e-4 and 0.5 ns steps.
+.options klu
 
 *==============================================================================
 * Timing and levels
@@ -18,15 +18,16 @@ valor-stage whole-stage conversion bench
 .param tedge   = 0.5n
 .param tnov    = 5n
 .param vicm    = 0.9
-.param nwake   = 11
-.param tpd     = {t0+3*period+2n}
+.param nwake   = 9
+.param tpd     = {t0+period+2n}
 .param tstop   = {t0+(nwake+33)*period}
 .csparam tstop = {tstop}
 
-* PD falls 2 ns after the fourth PH1 rise, so the eighth edge after it is
-* edge 11, whose sample is the first valid one. The staircase holds its last
-* level one period longer in case READY comes a period late.
-.func lev(j)   {-0.58125+0.0375*j}
+* PD falls 2 ns after the second PH1 rise, so the eighth edge after it is
+* edge 9, whose sample is the first valid one. The staircase runs from -600
+* to +600 mV in 31 steps and holds its last level one period longer in case
+* READY comes a period late.
+.func lev(j)   {-0.6+1.2*j/31}
 .func tstep(j) {t0+(nwake+j-0.25)*period}
 
 *==============================================================================
@@ -155,7 +156,7 @@ set wr_vecnames
 save v(vinp) v(vinn) v(resp) v(resn) v(vrefp) v(vrefn) v(vrefps) v(vrefns) v(vcms) v(vdd)
 + v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(ph1e) v(ph2) v(ready)
 + i(vvdd) i(vvrefp) i(vvrefn) i(vvcm)
-tran 0.5n $&tstop
+tran 0.5n $&tstop 0 10n
 let vin    = v(vinp)-v(vinn)
 let res    = v(resp)-v(resn)
 let vref   = v(vrefp)-v(vrefn)

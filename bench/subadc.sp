@@ -20,6 +20,7 @@ valor-stage sub-ADC thresholds in the stage timing
 .param lev4   = 0.225
 .param lev5   = 0.375
 .func tstep(j) {t0+(j-0.25)*period}
+.csparam vhalf = {vdd/2}
 .csparam tstop  = {t0+5*period+310n}
 .csparam tread0 = {t0+300n}
 .csparam tread1 = {t0+period+300n}
@@ -78,8 +79,10 @@ rinn vinns vinn 50
 *==============================================================================
 * Sub-ADC with its clocks, decode and the MDAC as its load
 *==============================================================================
-xclk  ph1 ph1e ph2 pds otarst p1 p1e p2 rst cs strb vdd 0 vs_clocks
-xsub  vinp vinn vrefp vrefn vcm p1e cs strb pds c0 c1 c2 c3 c4 c5 vdd 0 vs_subadc
+xclk  ph1 ph1e ph2 pds otarst p1 p1e p1eb p2 rst trk trkb tap tapb strb
++      vdd 0 vs_clocks
+xsub  vinp vinn vrefp vrefn vcm p1e p1eb trk trkb tap tapb strb pds
++      c0 c1 c2 c3 c4 c5 vdd 0 vs_subadc
 xdec  c0 c1 c2 c3 c4 c5 p2 up1 dn1 mid1 up2 dn2 mid2 up3 dn3 mid3 vdd 0 vs_decode
 xmdac vinp vinn vcm vrefp vrefn resp resn p1 p1e p2 rst pds
 +     up1 dn1 mid1 up2 dn2 mid2 up3 dn3 mid3 nref nb nc pb pc vdd 0 vs_mdac
@@ -91,8 +94,9 @@ cresn resn 0 0.5p
 * Bisection
 *==============================================================================
 * Conversion k carries the present midpoint of threshold k and is read from
-* comparator k, which is high when the input lies above its threshold. Seven
-* halvings of a +/-40 mV window leave 0.63 mV.
+* comparator k, which is high when the input lies above its threshold. Five
+* halvings of a +/-16 mV window leave 1 mV. A threshold outside the window
+* fails the row, which holds 10 mV, whatever its exact place.
 .control
 set num_threads=1
 save v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(vrefp) v(vrefn)
@@ -103,13 +107,14 @@ let ideal[2] = -0.075
 let ideal[3] = 0.075
 let ideal[4] = 0.225
 let ideal[5] = 0.375
-let window = 0.04
-let lo = ideal - window
-let hi = ideal + window
+let window = 0.016
+let lower = ideal - window
+let upper = ideal + window
 let decision = vector(6)
+let vref = 0.6
 let pass = 0
-while pass < 7
-  let mid = (lo + hi) / 2
+while pass < 5
+  let mid = (lower + upper) / 2
   let m = mid[0]
   alterparam lev0 = $&m
   let m = mid[1]
@@ -123,7 +128,7 @@ while pass < 7
   let m = mid[5]
   alterparam lev5 = $&m
   reset
-  tran 0.2n $&tstop 0 2n
+  tran 0.2n $&tstop 0 10n
   meas tran d0 find v(c0) at=$&tread0
   meas tran d1 find v(c1) at=$&tread1
   meas tran d2 find v(c2) at=$&tread2
@@ -141,10 +146,10 @@ while pass < 7
   let vref = vrefp_end - vrefn_end
   let k = 0
   while k < 6
-    if decision[k] > vdd / 2
-      let hi[k] = mid[k]
+    if decision[k] > vhalf
+      let upper[k] = mid[k]
     else
-      let lo[k] = mid[k]
+      let lower[k] = mid[k]
     end
     let k = k + 1
   end
@@ -153,15 +158,15 @@ while pass < 7
 end
 
 * Ideal places scale with the reference at the pins
-let found = (lo + hi) / 2
+let found = (lower + upper) / 2
 let error = 1e3 * (found - ideal * vref / 0.6)
 let clipped = 0
 let k = 0
 while k < 6
-  if hi[k] >= ideal[k] + window - 1e-6
+  if upper[k] >= ideal[k] + window - 1e-6
     let clipped = clipped + 1
   end
-  if lo[k] <= ideal[k] - window + 1e-6
+  if lower[k] <= ideal[k] - window + 1e-6
     let clipped = clipped + 1
   end
   let k = k + 1
@@ -181,7 +186,7 @@ echo "threshold_err5_mv = $&e"
 echo "thresholds_clipped = $&clipped"
 let worst = vecmax(abs(error))
 if clipped > 0
-  echo "error: a threshold lies outside the +/-40 mV search window"
+  echo "error: a threshold lies outside the +/-16 mV search window"
   let worst = 1e3 * window
 end
 echo "threshold_error_mv = $&worst"

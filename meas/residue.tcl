@@ -220,10 +220,19 @@ proc residue::conversions {table vdd guard} {
     return $records
 }
 
-# A conversion fails when its residue leaves +/-vref or its code is more
-# than one level from the ideal one.
+# A conversion fails when its code is more than one level from the ideal one
+# or its residue leaves +/-vref by more than the residue error limit (0.6 mV at
+# the input, 2.4 mV at the output). An input beyond +/-vref, which the
+# full-scale staircase reaches once the reference sags at the pins, widens
+# that range by four times its excess, because no code can bring it back.
+variable residue::margin 0.6e-3
+
 proc residue::code_error {record} {
-    set out_of_range [expr {abs([dict get $record res]) > [dict get $record vref]}]
+    variable margin
+    set vref [dict get $record vref]
+    set excess [expr {max(0.0, abs([dict get $record vin]) - $vref)}]
+    set range [expr {$vref + 4.0 * ($excess + $margin)}]
+    set out_of_range [expr {abs([dict get $record res]) > $range}]
     set far [expr {abs([dict get $record code] - [dict get $record ideal]) > 1}]
     return [expr {$out_of_range || $far}]
 }

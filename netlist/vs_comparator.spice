@@ -2,24 +2,8 @@
 * vs_comparator.spice  Switched-capacitor StrongARM comparator with SR latch
 *------------------------------------------------------------------------------
 
-.subckt vs_comparator INP INN TAPP TAPN VCM P1E CS STRB OUT VDD VSS
-
-*------------------------------------------------------------------------------
-* Local switch controls
-*------------------------------------------------------------------------------
-xp1eb   P1E   VSS VSS VDD VDD p1eb  sky130_fd_sc_hd__inv_1
-
-* Track and tap enables
-* A cross-coupled NOR pair keeps the track and tap gates of each input plate
-* from overlapping on either CS edge. Each NOR waits for the far end of the
-* other enable's inverter pair, so the PMOS half is open as well.
-xcsb    CS    VSS VSS VDD VDD csb   sky130_fd_sc_hd__inv_1
-xtrk    csb   tapd  VSS VSS VDD VDD trk  sky130_fd_sc_hd__nor2_1
-xtap    CS    trkd  VSS VSS VDD VDD tap  sky130_fd_sc_hd__nor2_1
-xtrkb   trk   VSS VSS VDD VDD trkb  sky130_fd_sc_hd__inv_1
-xtrkd   trkb  VSS VSS VDD VDD trkd  sky130_fd_sc_hd__inv_1
-xtapb   tap   VSS VSS VDD VDD tapb  sky130_fd_sc_hd__inv_1
-xtapd   tapb  VSS VSS VDD VDD tapd  sky130_fd_sc_hd__inv_1
+.subckt vs_comparator INP INN TAPP TAPN VCM P1E P1EB TRK TRKB TAP TAPB STRB OUT
++ VDD VSS
 
 *------------------------------------------------------------------------------
 * Sampling network
@@ -30,14 +14,14 @@ xtapd   tapb  VSS VSS VDD VDD tapd  sky130_fd_sc_hd__inv_1
 * 0.9 V at ss_cold. The pfet is four times the nfet, so the track and tap
 * resistance stays within 1.0 to 2.0 kohm over 0.7 to 1.1 V at ss_cold and the
 * two plates of an outer comparator see nearly equal impedance at the strobe.
-xtnp    INP   trk   ap   VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 ; track, 2 kohm worst at ss_cold, 0.25 ns on the plate
-xtpp    INP   trkb  ap   VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; LVT pfet needs l >= 0.35, carries the upper half
-xtnn    INN   trk   an   VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 ; as xtnp
-xtpn    INN   trkb  an   VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; as xtpp
-xsnp    TAPP  tap   ap   VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 ; tap, plate settled within 2 ns at ss_cold
-xspp    TAPP  tapb  ap   VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; as xtpp
-xsnn    TAPN  tap   an   VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 ; as xsnp
-xspn    TAPN  tapb  an   VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; as xtpp
+xtnp    INP   TRK   ap   VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 ; track, 2 kohm worst at ss_cold, 0.25 ns on the plate
+xtpp    INP   TRKB  ap   VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; LVT pfet needs l >= 0.35, carries the upper half
+xtnn    INN   TRK   an   VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 ; as xtnp
+xtpn    INN   TRKB  an   VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; as xtpp
+xsnp    TAPP  TAP   ap   VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 ; tap, plate settled within 2 ns at ss_cold
+xspp    TAPP  TAPB  ap   VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; as xtpp
+xsnn    TAPN  TAP   an   VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 ; as xsnp
+xspn    TAPN  TAPB  an   VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; as xtpp
 
 * Sampling capacitors, 100 fF each
 xcp     ap    gp   sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 ; 100 fF, kT/C of 0.2 mV
@@ -48,9 +32,9 @@ xcn     an    gn   sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 ; matched to xcp
 * 220 ns reset that left the previous sample on the gates. Their channel
 * charge at the sampling edge lands on both gates alike.
 xgnp    VCM   P1E   gp   VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 7 kohm with the p half at ss_cold, 1 ns on 120 fF
-xgpp    VCM   p1eb  gp   VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; opposite channel charge to the nfet
+xgpp    VCM   P1EB  gp   VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; opposite channel charge to the nfet
 xgnn    VCM   P1E   gn   VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as xgnp
-xgpn    VCM   p1eb  gn   VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as xgpp
+xgpn    VCM   P1EB  gn   VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as xgpp
 
 *------------------------------------------------------------------------------
 * StrongARM
@@ -108,10 +92,7 @@ cw_dn    dn    VSS 1f
 cw_op    op    VSS 2f
 cw_on    on    VSS 2f
 cw_tail  tail  VSS 1f
-cw_trk   trk   VSS 2f
-cw_tap   tap   VSS 2f
 cw_strb  STRB  VSS 3f
-cw_p1e   P1E   VSS 2f
 cw_out   OUT   VSS 10f
 
 .ends vs_comparator

@@ -10,19 +10,19 @@
 * and cannot glitch high while UPi or DNi rises.
 
 * Unit 1
-xup1    P2    C3    VSS VSS VDD VDD UP1   sky130_fd_sc_hd__and2_2
-xdn1    C2    C3    P2  VSS VSS VDD VDD DN1  sky130_fd_sc_hd__nor3b_2
-xmid1   C3    C2    P2  VSS VSS VDD VDD MID1 sky130_fd_sc_hd__and3b_2
+xup1    P2    C3    VSS VSS VDD VDD UP1   sky130_fd_sc_hd__and2_1
+xdn1    C2    C3    P2  VSS VSS VDD VDD DN1  sky130_fd_sc_hd__nor3b_1
+xmid1   C3    C2    P2  VSS VSS VDD VDD MID1 sky130_fd_sc_hd__and3b_1
 
 * Unit 2
-xup2    P2    C4    VSS VSS VDD VDD UP2   sky130_fd_sc_hd__and2_2
-xdn2    C1    C4    P2  VSS VSS VDD VDD DN2  sky130_fd_sc_hd__nor3b_2
-xmid2   C4    C1    P2  VSS VSS VDD VDD MID2 sky130_fd_sc_hd__and3b_2
+xup2    P2    C4    VSS VSS VDD VDD UP2   sky130_fd_sc_hd__and2_1
+xdn2    C1    C4    P2  VSS VSS VDD VDD DN2  sky130_fd_sc_hd__nor3b_1
+xmid2   C4    C1    P2  VSS VSS VDD VDD MID2 sky130_fd_sc_hd__and3b_1
 
 * Unit 3
-xup3    P2    C5    VSS VSS VDD VDD UP3   sky130_fd_sc_hd__and2_2
-xdn3    C0    C5    P2  VSS VSS VDD VDD DN3  sky130_fd_sc_hd__nor3b_2
-xmid3   C5    C0    P2  VSS VSS VDD VDD MID3 sky130_fd_sc_hd__and3b_2
+xup3    P2    C5    VSS VSS VDD VDD UP3   sky130_fd_sc_hd__and2_1
+xdn3    C0    C5    P2  VSS VSS VDD VDD DN3  sky130_fd_sc_hd__nor3b_1
+xmid3   C5    C0    P2  VSS VSS VDD VDD MID3 sky130_fd_sc_hd__and3b_1
 
 * Wire estimates
 cw_up1  UP1   VSS 5f

@@ -91,6 +91,24 @@ test residue-negative-out-of-range {and below -VREF too} -body {
     dict get [figures_of -residues {7 -0.65}] code_errors
 } -result 1
 
+test residue-margin-inside {a residue 2.0 mV past VREF at the output is no code error} -body {
+    residue::code_error [dict create vin 0.59 vref 0.6 res 0.602 code 3 ideal 3]
+} -result 0
+
+test residue-margin-outside {a residue 3.0 mV past VREF at the output is a code error} -body {
+    residue::code_error [dict create vin 0.59 vref 0.6 res 0.603 code 3 ideal 3]
+} -result 1
+
+test over-range-input {an input 6 mV past VREF widens the range by 24 mV} -body {
+    list [residue::code_error [dict create vin 0.606 vref 0.6 res 0.625 code 3 ideal 3]] \
+        [residue::code_error [dict create vin 0.606 vref 0.6 res 0.628 code 3 ideal 3]]
+} -result {0 1}
+
+test over-range-input-negative {the same below -VREF} -body {
+    list [residue::code_error [dict create vin -0.606 vref 0.6 res -0.625 code -3 ideal -3]] \
+        [residue::code_error [dict create vin -0.606 vref 0.6 res -0.628 code -3 ideal -3]]
+} -result {0 1}
+
 #==============================================================================
 # Power
 #==============================================================================

@@ -124,16 +124,42 @@ Segments of 1 kΩ instead of 1.5 kΩ and smaller tap switches bring this to
 6.8 mV (tt, slow ramp through the whole sub-ADC), which is inside the 10 mV
 allowance for fixed threshold errors but takes most of it.
 
-3.3 Early inner thresholds at ss_cold (open)
---------------------------------------------
+3.3 Early inner thresholds at ss_cold
+-------------------------------------
 
 In the stage bench at ss_cold the ±75 mV and ±225 mV comparators tripped at
-inputs 19 mV inside their thresholds, so four codes of the staircase were one
-level high in magnitude. The redundancy took them and every residue stayed
-within ±VREF. The offset bench runs the +375 mV comparator alone and does not
-show it, and the cause is not found yet.
+inputs 19 mV inside their thresholds. The track and tap switches were
+standard-Vt gates of about 300 kΩ at 0.9 V there, so the plates were still
+far from their taps when STRB rose 3.7 ns after the P1E fall, and the
+gate-side reset switches (1.9 MΩ) left part of the previous sample on the
+gates. All three are now LVT gates (2 kΩ and 7 kΩ worst at ss_cold), the
+ladder cut switches are LVT and wide, and STRB rises with the P1 fall, 5 ns
+after the P1E fall at every corner. The sub-ADC bench now finds every
+threshold within 6 mV of its place at each corner (schematic).
 
-3.4 Kit cells that fail at a corner
+3.4 Ladder too slow for twelve plates
+-------------------------------------
+
+With the LVT switches the first sub-ADC bench still found thresholds up to
+15 mV from their places. When CS falls, the plates of all six comparators
+move onto the taps at once, and the 16 kΩ string took several nanoseconds to
+recover from the 1.2 pF of plates: the taps of the +375 mV comparator were
+14 mV short 1 ns after the edge and 1.2 mV short at the strobe. The string is
+now 4 kΩ (segments of 250 Ω in res_high_po_5p73), with cut switches of about
+10 Ω each, so the squeeze that they cause stays under 2 mV. It draws
+150 µA, which raises the active power by 0.2 mW.
+
+3.5 Slow strobe edge
+--------------------
+
+The STRB line, a nor2 driving the tails and kickback dummies of six
+comparators, rose in about 1 ns. With its gates 5 mV apart in favour of one
+side, the +375 mV comparator started to discharge that side first and then
+resolved to the other, because its gate common mode was still moving with the
+taps. A buf_8 after a nor2_1 gives an edge of about 0.2 ns, and the
+comparator resolves the same case correctly.
+
+3.6 Kit cells that fail at a corner
 -----------------------------------
 
 sky130_fd_sc_hd__dlygate4sd3_1 stops the simulation at ss, because one of
@@ -148,14 +174,26 @@ ff and 85 C with a negative mobility, so nfet fingers are kept at 1, 2 or
 4.1 Comparator decisions at the default reltol
 ----------------------------------------------
 
-In the stage bench at the default reltol of 1e-3 two codes either side of a
-threshold came out swapped, for example D = -2 at -394 mV and D = -3 at
--356 mV, although each input was 19 mV from the threshold. At reltol 1e-4
-every code equals the ideal one. The stage, wake, offset and pedestal benches
-run at 1e-4. The pedestal bench showed the same cause: at the default reltol
-its step moved from 5 µV to 190 µV with the time step.
+In the first stage bench at the default reltol of 1e-3 two codes either side
+of a threshold came out swapped, although each input was 19 mV from the
+threshold. The cause was the comparator that had not settled at its strobe
+(3.3), which reltol only hid. The stage and wake benches now run at reltol
+1e-3 with trtol 1, which at tt gave the same codes as reltol 1e-4 and residue
+errors within 0.02 mV of it. With the default trtol of 7 the residue error
+grew to 0.84 mV, because the error control let the held input and the summing
+nodes drift by about a millivolt over the quiet part of each phase. The
+offset and pedestal benches judge differences of a fraction of a millivolt
+and keep reltol 1e-4.
 
-4.2 Reference taken at the source
+4.2 Loose abstol on floating nodes
+----------------------------------
+
+A first attempt to speed up the stage bench with abstol 1e-10 and vntol
+1e-5 raised the residue error from 0.2 to 0.42 mV. The summing nodes float
+during PH2, and a current tolerance of 100 pA over 185 ns is a charge error
+of some 20 fC on 1.2 pF. The default tolerances are kept.
+
+4.3 Reference taken at the source
 ---------------------------------
 
 The first stage runs showed a residue error of 0.78 mV at tt, growing with
@@ -165,12 +203,22 @@ VREF at the bench sources, while the stage's own ladder current through the
 stage and wake benches now take VREF at the stage pins, which is what the
 DAC subtracts, and the error fell to 0.16 mV.
 
-4.3 Stage run over the time-out
--------------------------------
+4.4 Stage run over its CPU budget
+---------------------------------
 
-At reltol 1e-4 the stage run at 2.5 MS/s did not finish within the default
-30 minutes. The stage bench is allowed 60 minutes and the wake bench 45. The
-run time itself stands open in the pending list.
+At reltol 1e-4 with 0.5 ns steps one stage run at tt took 35 CPU-minutes.
+Steps of up to 10 ns in the quiet parts of each phase, the tolerances of 4.1,
+one set of track and tap controls shared by the six comparators instead of
+one in each, and single-strength kit gates where the load allows brought it
+down, as the README records.
+
+4.5 Control vectors named like nodes
+------------------------------------
+
+The first bisection benches stored their search window in vectors named lo,
+hi and tap. After each transient those names meant the bench nodes hi and
+tap, so the window never moved and every threshold came out at the edge of
+its window. The vectors now have names that no node has.
 
 5. Sequencer
 ============

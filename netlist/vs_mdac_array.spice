@@ -154,23 +154,4 @@ XMM3AP M3B MID3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 
 XMM3BN M3T M3B  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; as UP1
 XMM3BP M3T M3B  VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; as UP1
 
-*==============================================================================
-* Wire and bottom-plate estimates
-*==============================================================================
-* Bottom plates: metal3 of a 12 um unit to substrate plus routing, about 8 fF.
-CWXP   XP   VSS 25f
-CWXN   XN   VSS 25f
-CWBP1  BPP1 VSS 8f
-CWBP2  BPP2 VSS 8f
-CWBP3  BPP3 VSS 8f
-CWBP4  BPP4 VSS 8f
-CWBN1  BPN1 VSS 8f
-CWBN2  BPN2 VSS 8f
-CWBN3  BPN3 VSS 8f
-CWBN4  BPN4 VSS 8f
-CWINP  VINP VSS 15f
-CWINN  VINN VSS 15f
-CWG1E  G1E  VSS 5f
-CWG1ED G1ED VSS 5f
-
 .ends vs_mdac_array

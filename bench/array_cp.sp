@@ -1,0 +1,98 @@
+valor-stage MDAC array summing-node parasitic capacitance, amplify phase
+*------------------------------------------------------------------------------
+* array_cp.sp  Summing-node capacitance of the array held in PH2
+*------------------------------------------------------------------------------
+* Two copies of the array sit in the amplify phase with DAC code MID. In the
+* first, a 1 MHz current into each summing node gives its whole capacitance
+* Ct. In the second, a 1 MHz voltage on VCM and on the outputs moves every
+* bottom plate, and the fraction that reaches the summing node is Cs/Ct.
+* What is left, Ct - Cs, is the parasitic Cp.
+*
+* The summing nodes float in PH2. A 1 GOhm resistor to VCM sets each one's
+* operating point and is 10^5 above the capacitive impedance at 1 MHz.
+
+.param fmeas = 1meg
+.csparam fmeas = {fmeas}
+
+*==============================================================================
+* Supplies and references
+*==============================================================================
+vvdd   vdd    0 {vdd}
+vvddl  vddl   0 {vdd}
+vvrefp vrefps 0 1.2
+vvrefn vrefns 0 0.6
+vvcm   vcms   0 0.9
+rrefp  vrefps vrefp 20
+rrefn  vrefns vrefn 20
+rcm    vcms   vcm   20
+
+*==============================================================================
+* Amplify-phase controls through kit inverters
+*==============================================================================
+* Each source drives the inverter whose output is named in the line.
+vlo    lo   0 0
+vhi    hi   0 {vdd}
+xip1   hi   0 0 vddl vddl p1   sky130_fd_sc_hd__inv_4
+xip1e  hi   0 0 vddl vddl p1e  sky130_fd_sc_hd__inv_4
+xip2   lo   0 0 vddl vddl p2   sky130_fd_sc_hd__inv_4
+xidlo  hi   0 0 vddl vddl dlo  sky130_fd_sc_hd__inv_4
+xidmid lo   0 0 vddl vddl dmid sky130_fd_sc_hd__inv_4
+
+*==============================================================================
+* Copy 1: current into the summing nodes
+*==============================================================================
+vinp1  vin1s 0 0.9
+rinp1  vin1s vinp1 50
+rinn1  vin1s vinn1 50
+vout1  vout1s 0 0.9
+routp1 vout1s outp1 50
+routn1 vout1s outn1 50
+ixp    0 xp1 dc 0 ac 1
+ixn    0 xn1 dc 0 ac 1
+rbxp1  xp1 vcm 1g
+rbxn1  xn1 vcm 1g
+
+xarr1  vinp1 vinn1 vcm vrefp vrefn xp1 xn1 outp1 outn1 p1 p1e p2
++      dlo dlo dmid dlo dlo dmid dlo dlo dmid vdd 0 vs_mdac_array
+
+*==============================================================================
+* Copy 2: voltage on every bottom plate
+*==============================================================================
+vvcm2  vcm2s  0 0.9 ac 1
+rcm2   vcm2s  vcm2 20
+vinp2  vin2s 0 0.9
+rinp2  vin2s vinp2 50
+rinn2  vin2s vinn2 50
+routp2 vcm2s outp2 50
+routn2 vcm2s outn2 50
+rbxp2  xp2 vcm2 1g
+rbxn2  xn2 vcm2 1g
+
+xarr2  vinp2 vinn2 vcm2 vrefp vrefn xp2 xn2 outp2 outn2 p1 p1e p2
++      dlo dlo dmid dlo dlo dmid dlo dlo dmid vdd 0 vs_mdac_array
+
+*==============================================================================
+* Run and measure
+*==============================================================================
+.control
+set num_threads=1
+save xp1 xn1 xp2 xn2
+ac lin 1 $&fmeas $&fmeas
+
+let omega = 2*pi*$&fmeas
+let ct_p = 1/(omega*mag(v(xp1)))
+let ct_n = 1/(omega*mag(v(xn1)))
+let cp_p = ct_p*(1-mag(v(xp2)))
+let cp_n = ct_n*(1-mag(v(xn2)))
+let ct_p_ff = 1e15*ct_p
+let ct_n_ff = 1e15*ct_n
+let cp_p_ff = 1e15*cp_p
+let cp_n_ff = 1e15*cp_n
+let cp_ff = (cp_p_ff+cp_n_ff+abs(cp_p_ff-cp_n_ff))/2
+echo "ct_p_ff = $&ct_p_ff"
+echo "ct_n_ff = $&ct_n_ff"
+echo "cp_p_ff = $&cp_p_ff"
+echo "cp_n_ff = $&cp_n_ff"
+echo "cp_ff = $&cp_ff"
+.endc
+.end

@@ -8,6 +8,12 @@ valor-stage MDAC array summing-node parasitic capacitance, amplify phase
 * bottom plate, and the fraction that reaches the summing node is Cs/Ct.
 * What is left, Ct - Cs, is the parasitic Cp.
 *
+* Two more copies give the ratio of the three DAC units to the feedback
+* unit for a differential signal, the residue's own mode: with code UP, equal
+* and opposite voltages on VREFP and VREFN reach XP and XN through units 1-3,
+* and equal and opposite voltages on the outputs through unit 4. A common
+* drive would count the XP-XN coupling into unit 4.
+*
 * The summing nodes float in PH2. A 1 GOhm resistor to VCM sets each one's
 * operating point and is 10^5 above the capacitive impedance at 1 MHz.
 
@@ -47,8 +53,8 @@ rinn1  vin1s vinn1 50
 vout1  vout1s 0 0.9
 routp1 vout1s outp1 50
 routn1 vout1s outn1 50
-ixp    0 xp1 dc 0 ac 1
-ixn    0 xn1 dc 0 ac 1
+ixp    0 xp1 dc 0 ac 1u
+ixn    0 xn1 dc 0 ac 1u
 rbxp1  xp1 vcm 1g
 rbxn1  xn1 vcm 1g
 
@@ -72,16 +78,52 @@ xarr2  vinp2 vinn2 vcm2 vrefp vrefn xp2 xn2 outp2 outn2 p1 p1e p2
 +      dlo dlo dmid dlo dlo dmid dlo dlo dmid vdd 0 vs_mdac_array
 
 *==============================================================================
+* Copy 3: code UP, opposite voltages on the references
+*==============================================================================
+* These copies have their own VCM, inputs and outputs, so that the current
+* of copy 1 does not reach them.
+vvcm3  vcm3s  0 0.9
+rcm3   vcm3s  vcm3 20
+vin3   vin3s  0 0.9
+rinp3  vin3s  vinp3 50
+rinn3  vin3s  vinn3 50
+vout3  vout3s 0 0.9
+routp3 vout3s outp3 50
+routn3 vout3s outn3 50
+vrefp3 vrefp3s 0 1.2 ac 1
+rrefp3 vrefp3s vrefp3 20
+vrefn3 vrefn3s 0 0.6 ac 1 180
+rrefn3 vrefn3s vrefn3 20
+rbxp3  xp3 vcm3 1g
+rbxn3  xn3 vcm3 1g
+
+xarr3  vinp3 vinn3 vcm3 vrefp3 vrefn3 xp3 xn3 outp3 outn3 p1 p1e p2
++      dmid dlo dlo dmid dlo dlo dmid dlo dlo vdd 0 vs_mdac_array
+
+*==============================================================================
+* Copy 4: opposite voltages on the outputs
+*==============================================================================
+voutp4 voutp4s 0 0.9 ac 1
+voutn4 voutn4s 0 0.9 ac 1 180
+routp4 voutp4s outp4 50
+routn4 voutn4s outn4 50
+rbxp4  xp4 vcm3 1g
+rbxn4  xn4 vcm3 1g
+
+xarr4  vinp3 vinn3 vcm3 vrefp vrefn xp4 xn4 outp4 outn4 p1 p1e p2
++      dlo dlo dmid dlo dlo dmid dlo dlo dmid vdd 0 vs_mdac_array
+
+*==============================================================================
 * Run and measure
 *==============================================================================
 .control
 set num_threads=1
-save xp1 xn1 xp2 xn2
+save xp1 xn1 xp2 xn2 xp3 xn3 xp4 xn4
 ac lin 1 $&fmeas $&fmeas
 
 let omega = 2*pi*$&fmeas
-let ct_p = 1/(omega*mag(v(xp1)))
-let ct_n = 1/(omega*mag(v(xn1)))
+let ct_p = 1u/(omega*mag(v(xp1)))
+let ct_n = 1u/(omega*mag(v(xn1)))
 let cp_p = ct_p*(1-mag(v(xp2)))
 let cp_n = ct_n*(1-mag(v(xn2)))
 let ct_p_ff = 1e15*ct_p
@@ -94,5 +136,10 @@ echo "ct_n_ff = $&ct_n_ff"
 echo "cp_p_ff = $&cp_p_ff"
 echo "cp_n_ff = $&cp_n_ff"
 echo "cp_ff = $&cp_ff"
+
+* Ratio of the mean DAC unit to the feedback unit, less one, in percent
+let ratio = mag(v(xp3)-v(xn3))/3/mag(v(xp4)-v(xn4))
+let ratio_error_pct = 100*(ratio-1)
+echo "ratio_error_pct = $&ratio_error_pct"
 .endc
 .end

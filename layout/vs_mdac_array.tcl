@@ -101,11 +101,11 @@ foreach {name generator w l left gate right} $devices {
 # Floor plan, one slot a device
 #==============================================================================
 # Slot order left to right. A slice holds the switches of one bottom plate
-# and starts with the slot of its plate's riser. Both summing-node switch
-# pairs sit at the ends, mirrored about the centre.
+# and starts with the slot of its plate's riser. The summing-node switches
+# and their driver sit in the middle, the XP pair mirrored by the XN pair,
+# so that the array is centred on them and G1E and G1ED stay short.
 proc slice {side unit} {
     set plate BP$side$unit
-    set vin [expr {$side eq "P" ? "VINP" : "VINN"}]
     set slots [list riser:$plate XMI$side${unit}N XMI$side${unit}P]
     if {$unit == 4} {
         lappend slots XMF${side}N XMF${side}P
@@ -119,15 +119,23 @@ proc slice {side unit} {
 
 set drivers {}
 set count 0
-foreach pair {P1A P1B EA EB EC P2A P2B U1A U1B D1A D1B M1A M1B
+foreach pair {P1A P1B P2A P2B U1A U1B D1A D1B M1A M1B
               U2A U2B D2A D2B M2A M2B U3A U3B D3A D3B M3A M3B} {
     lappend drivers XM${pair}N XM${pair}P
     if {[incr count] % 4 == 0} { lappend drivers ptap ntap }
 }
 
-set order [concat XMTP XMDP ptaptall [slice N 4] [slice P 1] [slice P 3] [slice N 2] \
-               $drivers ptap ntap spine \
-               [slice P 2] [slice N 3] [slice N 1] [slice P 4] ptaptall XMDN XMTN]
+# The risers of the P1E chain sit between the two switch pairs, so that no
+# edge of that chain runs past one summing-node riser and not the other. For
+# the same reason each bottom-plate track either passes both summing-node
+# risers or only its own side's, and no bottom-plate riser runs next to a
+# summing-node riser.
+set centre {riser:XP XMTP XMDP ptaptall XMEAN XMEAP ntap
+            riser:P1E riser:P1EB riser:G1E riser:G1ED
+            XMEBN XMEBP XMECN XMECP ntap ptaptall XMDN XMTN riser:XN gap gap gap}
+set order [concat [slice N 4] [slice P 1] [slice P 3] \
+               $drivers ptap ntap spine $centre \
+               [slice N 2] [slice P 2] [slice N 3] [slice N 1] [slice P 4]]
 
 set pitch      1.6
 set riserpitch 1.0
@@ -151,7 +159,6 @@ array set riserx {}
 set spinenets {}
 
 set x 0.0
-set xpriser [expr {$x - 2.0}]
 foreach item $order {
     if {$item eq "spine"} {
         set spinestart [expr {$x - $pitch / 2 + $riserpitch}]
@@ -161,11 +168,11 @@ foreach item $order {
     lappend placed [list $item $x]
     set x [expr {$x + $pitch}]
 }
-set xnriser [expr {$x - $pitch + 2.0}]
 
 # Channel of each pin
 foreach entry $placed {
     lassign $entry item x
+    if {$item eq "gap"} { continue }
     if {[string match riser:* $item]} {
         set riserx([string range $item 6 end]) $x
         continue
@@ -184,8 +191,6 @@ foreach entry $placed {
         addpin A $gate  $x
     }
 }
-set riserx(XP) $xpriser
-set riserx(XN) $xnriser
 
 # Bottom plates and VSS in channel F, one track each
 foreach plate {BPN4 BPP1 BPP3 BPN2 BPP2 BPN3 BPN1 BPP4} {
@@ -357,7 +362,7 @@ foreach net [dict keys $risery] {
 # VSS. Common centroid: top row P1 N2 N3 P4, bottom row N4 P3 P2 N1.
 set colpitch 18.0
 set rowpitch 18.0
-set xcentre  [expr {($xpriser + $xnriser) / 2.0}]
+set xcentre  [expr {($riserx(XP) + $riserx(XN)) / 2.0}]
 set yjog     [expr {$yftop + 2.0}]
 set yrow0    [expr {$yjog + 0.8 + 2.0 + 6.25}]
 proc colx {j} { global xcentre colpitch; expr {$xcentre + ($j - 2.5) * $colpitch} }
@@ -404,6 +409,16 @@ square via3 $riserx(VSS) $yvss 0.16
 lassign $riserspan(VSS) low high
 set riserspan(VSS) [list $low [expr {$yvss + 0.2}]]
 
+# A VSS shield runs down every column gap beside the next column's top
+# plates. Without it the outer bottom-plate line lay 1.8 um from them and
+# added up to 2 fF to some units alone.
+for {set j 0} {$j < 5} {incr j} {
+    set x [expr {[colx $j] + 10.6}]
+    rect metal4 [expr {$x - 0.2}] [expr {[rowy 0] - 1.0}] [expr {$x + 0.2}] [expr {[rowy 3] + 1.0}]
+    square via3 $x [rowy 0] 0.16
+    square via3 $x [rowy 3] 0.16
+}
+
 # Bottom plates down the column gaps: the lower unit on the inner line, the
 # upper unit on the outer one.
 foreach {place unit} $units {
@@ -423,13 +438,14 @@ foreach {place unit} $units {
 
 # Summing nodes on metal5: each row has an XP line above its units and an
 # XN line below; XP joins on the left, XN on the right, and the two routes
-# are the same turned by 180 degrees. Both trunks run down to one jog.
+# are the same turned by 180 degrees. The trunks run over the dummy columns,
+# clear of the bottom-plate lines, down to one jog each.
 # Magic keeps via4 off the top-plate contact, so each unit has a metal4 tab
 # into the row gap, upwards for XP and downwards for XN.
 set offset 7.1
 proc m5line {x1 x2 y} { rect metal5 $x1 [expr {$y - 0.8}] $x2 [expr {$y + 0.8}] }
-set xptrunk [expr {[colx 1] - 9.0}]
-set xntrunk [expr {[colx 4] + 9.0}]
+set xptrunk [colx 0]
+set xntrunk [colx 5]
 foreach {place unit} $units {
     lassign [split $place ,] i j
     set x [expr {[colx $j] - 0.73}]
@@ -444,7 +460,7 @@ m5line [expr {$xptrunk - 0.8}] [expr {[colx 4] + 1.5}] [expr {[rowy 2] + $offset
 m5line [expr {$xptrunk - 0.8}] [expr {[colx 3] + 1.5}] [expr {[rowy 1] + $offset}]
 m5line [expr {[colx 1] - 1.5}] [expr {$xntrunk + 0.8}] [expr {[rowy 1] - $offset}]
 m5line [expr {[colx 2] - 1.5}] [expr {$xntrunk + 0.8}] [expr {[rowy 2] - $offset}]
-foreach trunk [list $xptrunk $xntrunk] riser [list $xpriser $xnriser] net {XP XN} {
+foreach trunk [list $xptrunk $xntrunk] riser [list $riserx(XP) $riserx(XN)] net {XP XN} {
     rect metal5 [expr {$trunk - 0.8}] [expr {$yjog - 0.8}] [expr {$trunk + 0.8}] [expr {[rowy 2] + $offset + 0.8}]
     rect metal5 [expr {min($trunk, $riser) - 0.8}] [expr {$yjog - 0.8}] \
         [expr {max($trunk, $riser) + 0.8}] [expr {$yjog + 0.8}]

@@ -6,6 +6,7 @@
 
 units internal
 snap internal
+file delete -force vs_mdac_array.gds
 load vs_mdac_array -silent
 
 proc grid {value} { expr {int(round($value * 200.0))} }
@@ -126,12 +127,14 @@ foreach pair {P1A P1B P2A P2B U1A U1B D1A D1B M1A M1B
 }
 
 # The risers of the P1E chain sit between the two switch pairs, so that no
-# edge of that chain runs past one summing-node riser and not the other. For
+# edge of that chain runs past one summing-node riser and not the other.
+# No two of them that switch together in opposite directions are
+# neighbours, because that coupling slowed G1E. For
 # the same reason each bottom-plate track either passes both summing-node
 # risers or only its own side's, and no bottom-plate riser runs next to a
 # summing-node riser.
 set centre {riser:XP XMTP XMDP ptaptall XMEAN XMEAP ntap
-            riser:P1E riser:P1EB riser:G1E riser:G1ED
+            riser:P1EB riser:G1ED riser:P1E riser:G1E
             XMEBN XMEBP XMECN XMECP ntap ptaptall XMDN XMTN riser:XN gap gap gap}
 set order [concat [slice N 4] [slice P 1] [slice P 3] \
                $drivers ptap ntap spine $centre \
@@ -431,6 +434,19 @@ foreach {place unit} $units {
     rect metal4 [expr {$x + 6.48}] [expr {$y - 0.3}] [expr {$line + 0.2}] [expr {$y + 0.3}]
     rect metal4 [expr {$line - 0.2}] [expr {$yf - 0.2}] [expr {$line + 0.2}] [expr {$y + 0.3}]
     square via3 $line $yf 0.16
+    # A riser that climbs past this line's track in channel F must clear it
+    foreach net [array names riserx] {
+        if {$net in {XP XN VSS}} {
+            set top $tracks(F)
+        } elseif {[string match BP* $net] && $net ne $plate} {
+            set top $track(F,$net)
+        } else {
+            continue
+        }
+        if {$top > $track(F,$plate) && abs($riserx($net) - $line) < 1.2} {
+            error "riser of $net at $riserx($net) meets the $plate line at $line"
+        }
+    }
     set xs [list $line $riserx($plate)]
     rect metal3 [expr {[tcl::mathfunc::min {*}$xs] - 0.25}] [expr {$yf - 0.2}] \
         [expr {[tcl::mathfunc::max {*}$xs] + 0.25}] [expr {$yf + 0.2}]

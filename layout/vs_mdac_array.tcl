@@ -135,7 +135,7 @@ foreach pair {P1A P1B P2A P2B U1A U1B D1A D1B M1A M1B
 # summing-node riser.
 set centre {riser:XP XMTP XMDP ptaptall XMEAN XMEAP ntap
             riser:P1EB riser:G1ED riser:P1E riser:G1E
-            XMEBN XMEBP XMECN XMECP ntap ptaptall XMDN XMTN riser:XN gap gap gap}
+            XMEBN XMEBP XMECN XMECP ntap ptaptall XMDN XMTN riser:XN gap gap gap gap gap gap gap}
 set order [concat [slice N 4] [slice P 1] [slice P 3] \
                $drivers ptap ntap spine $centre \
                [slice N 2] [slice P 2] [slice N 3] [slice N 1] [slice P 4]]

@@ -6,6 +6,9 @@
 
 units internal
 snap internal
+
+# Magic quits without writing on a script error, and make must not find the
+# previous GDS then.
 file delete -force vs_mdac_array.gds
 load vs_mdac_array -silent
 
@@ -129,13 +132,14 @@ foreach pair {P1A P1B P2A P2B U1A U1B D1A D1B M1A M1B
 # The risers of the P1E chain sit between the two switch pairs, so that no
 # edge of that chain runs past one summing-node riser and not the other.
 # No two of them that switch together in opposite directions are
-# neighbours, because that coupling slowed G1E. For
-# the same reason each bottom-plate track either passes both summing-node
-# risers or only its own side's, and no bottom-plate riser runs next to a
-# summing-node riser.
-set centre {riser:XP XMTP XMDP ptaptall XMEAN XMEAP ntap
-            riser:P1EB riser:G1ED riser:P1E riser:G1E
-            XMEBN XMEBP XMECN XMECP ntap ptaptall XMDN XMTN riser:XN gap gap gap gap gap gap gap}
+# neighbours, because that coupling slowed G1E. Each bottom-plate track
+# passes both summing-node risers or only its own side's. Seven empty slots
+# keep the first right-hand plate riser away from the XN riser; at one slot
+# they were coupled by 1.4 fF.
+set centre [concat {riser:XP XMTP XMDP ptaptall XMEAN XMEAP ntap
+                    riser:P1EB riser:G1ED riser:P1E riser:G1E
+                    XMEBN XMEBP XMECN XMECP ntap ptaptall XMDN XMTN riser:XN} \
+                [lrepeat 7 gap]]
 set order [concat [slice N 4] [slice P 1] [slice P 3] \
                $drivers ptap ntap spine $centre \
                [slice N 2] [slice P 2] [slice N 3] [slice N 1] [slice P 4]]
@@ -159,13 +163,13 @@ proc addpin {channel net x} {
 set pins {}
 array set nets {}
 array set riserx {}
-set spinenets {}
+set spineslots 46
 
 set x 0.0
 foreach item $order {
     if {$item eq "spine"} {
         set spinestart [expr {$x - $pitch / 2 + $riserpitch}]
-        set x [expr {$x + 46 * $riserpitch}]
+        set x [expr {$x + $spineslots * $riserpitch}]
         continue
     }
     lappend placed [list $item $x]
@@ -234,7 +238,10 @@ foreach net [lsort [dict keys $channelsof]] {
         set spinex [expr {$spinex + $riserpitch}]
     }
 }
-puts "vs_mdac_array: [expr {round(($spinex - $spinestart) / $riserpitch)}] risers in the spine"
+set spinecount [expr {round(($spinex - $spinestart) / $riserpitch)}]
+if {$spinecount > $spineslots - 2} {
+    error "$spinecount risers do not fit the spine of $spineslots"
+}
 
 #==============================================================================
 # Heights
@@ -296,12 +303,15 @@ set nwellx {}
 foreach entry $placed {
     lassign $entry item x
     if {$item eq "ptap"} { tap p $x $ynrow C VSS; continue }
+    # The 16 um switches need a tap within 15 um of all their diffusion (LU.2)
     if {$item eq "ptaptall"} { tap p $x $ynrow C VSS [tallest n]; continue }
     if {$item eq "ntap"} { tap n $x $yprow B VDD; lappend nwellx $x; continue }
     if {![info exists device($item)]} { continue }
     lassign $device($item) generator w l left gate right
 
-    # Bottom of the diffusion on the row base
+    # Bottom of the diffusion on the row base. The generator centres the
+    # device with its gate contact, which puts the diffusion 0.155 um (nfet)
+    # or 0.18 um (pfet) below the origin.
     if {[string match n* $generator]} {
         set ybase $ynrow; set shift 0.155; set gap 0.16; set sd C; set gc B
     } else {

@@ -397,13 +397,12 @@ for {set i 0} {$i < 4} {incr i} {
     }
 }
 
-# Dummy ring joined on metal3
+# Dummy ring: metal3 along the top row and the side columns, metal4 along
+# the bottom row, which the bottom-plate lines cross on metal3
 for {set j 0} {$j < 5} {incr j} {
-    foreach i {0 3} {
-        set x [colx $j]
-        set y [rowy $i]
-        rect metal3 [expr {$x + 6.9}] [expr {$y - 1.0}] [expr {$x + $colpitch - 6.9}] [expr {$y + 1.0}]
-    }
+    set x [colx $j]
+    rect metal3 [expr {$x + 6.9}] [expr {[rowy 3] - 1.0}] [expr {$x + $colpitch - 6.9}] [expr {[rowy 3] + 1.0}]
+    rect metal4 [expr {$x + 6.5}] [expr {[rowy 0] - 1.0}] [expr {$x + $colpitch - 6.0}] [expr {[rowy 0] + 1.0}]
 }
 for {set i 0} {$i < 3} {incr i} {
     foreach j {0 5} {
@@ -428,12 +427,13 @@ set riserspan(VSS) [list $low [expr {$yvss + 0.2}]]
 for {set j 0} {$j < 5} {incr j} {
     set x [expr {[colx $j] + 10.6}]
     rect metal4 [expr {$x - 0.2}] [expr {[rowy 0] - 1.0}] [expr {$x + 0.2}] [expr {[rowy 3] + 1.0}]
-    square via3 $x [rowy 0] 0.16
     square via3 $x [rowy 3] 0.16
 }
 
 # Bottom plates down the column gaps: the lower unit on the inner line, the
-# upper unit on the outer one.
+# upper unit on the outer one. The lines stay on metal3 until they have
+# passed the summing-node metal5; on metal4 each crossing added about 0.3 fF
+# to one unit, and the units cross different numbers of them.
 foreach {place unit} $units {
     lassign [split $place ,] i j
     set x [colx $j]
@@ -441,8 +441,11 @@ foreach {place unit} $units {
     set line [expr {$i == 1 ? $x + 8.0 : $x + 9.6}]
     set plate BP[string index $unit 0][string index $unit 1]
     set yf [tracky F $plate]
-    rect metal4 [expr {$x + 6.48}] [expr {$y - 0.3}] [expr {$line + 0.2}] [expr {$y + 0.3}]
-    rect metal4 [expr {$line - 0.2}] [expr {$yf - 0.2}] [expr {$line + 0.2}] [expr {$y + 0.3}]
+    set ydown [expr {$yftop + 0.8}]
+    rect metal3 [expr {$x + 6.9}] [expr {$y - 0.3}] [expr {$line + 0.2}] [expr {$y + 0.3}]
+    rect metal3 [expr {$line - 0.2}] [expr {$ydown - 0.2}] [expr {$line + 0.2}] [expr {$y + 0.3}]
+    square via3 $line $ydown 0.16
+    rect metal4 [expr {$line - 0.2}] [expr {$yf - 0.2}] [expr {$line + 0.2}] [expr {$ydown + 0.2}]
     square via3 $line $yf 0.16
     # A riser that climbs past this line's track in channel F must clear it
     foreach net [array names riserx] {
@@ -482,10 +485,12 @@ foreach {place unit} $units {
     rect metal4 [expr {$x - 0.7}] [expr {min($edge, $end)}] [expr {$x + 0.7}] [expr {max($edge, $end)}]
     square via4 $x $y 0.59
 }
-m5line [expr {$xptrunk - 0.8}] [expr {[colx 4] + 1.5}] [expr {[rowy 2] + $offset}]
-m5line [expr {$xptrunk - 0.8}] [expr {[colx 3] + 1.5}] [expr {[rowy 1] + $offset}]
-m5line [expr {[colx 1] - 1.5}] [expr {$xntrunk + 0.8}] [expr {[rowy 1] - $offset}]
-m5line [expr {[colx 2] - 1.5}] [expr {$xntrunk + 0.8}] [expr {[rowy 2] - $offset}]
+# Every line spans all four active columns, so that each unit has an XP
+# line along its top edge and an XN line along its bottom edge
+foreach row {1 2} {
+    m5line [expr {$xptrunk - 0.8}] [expr {$xntrunk - 2.5}] [expr {[rowy $row] + $offset}]
+    m5line [expr {$xptrunk + 2.5}] [expr {$xntrunk + 0.8}] [expr {[rowy $row] - $offset}]
+}
 foreach trunk [list $xptrunk $xntrunk] riser [list $riserx(XP) $riserx(XN)] net {XP XN} {
     rect metal5 [expr {$trunk - 0.8}] [expr {$yjog - 0.8}] [expr {$trunk + 0.8}] [expr {[rowy 2] + $offset + 0.8}]
     rect metal5 [expr {min($trunk, $riser) - 0.8}] [expr {$yjog - 0.8}] \

@@ -15,7 +15,7 @@ valor-stage MDAC array summing-node parasitic capacitance, amplify phase
 * drive would count the XP-XN coupling into unit 4.
 *
 * The summing nodes float in PH2. A 1 GOhm resistor to VCM sets each one's
-* operating point and is 10^5 above the capacitive impedance at 1 MHz.
+* operating point and is 10^4 above the capacitive impedance at 1 MHz.
 
 .param fmeas = 1meg
 .csparam fmeas = {fmeas}

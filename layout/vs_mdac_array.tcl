@@ -224,6 +224,12 @@ foreach pin $pins {
 set track(F,VSS) $tracks(F)
 incr tracks(F)
 
+# Channel A counts downwards, so that the nets met last, those of the P1E
+# chain in the middle, sit next to the pfet row and their risers stay short
+foreach name [array names track A,*] {
+    set track($name) [expr {$tracks(A) - 1 - $track($name)}]
+}
+
 # Nets that change channel get a riser in the spine
 set channelsof {}
 foreach name [array names nets] {

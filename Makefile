@@ -43,11 +43,13 @@ crossings: seq layout
 # Drawn core
 #==============================================================================
 # Each script draws its block from the kit's generators and writes the GDS
-# into the folder that Magic runs in.
+# into the folder that Magic runs in. Magic exits 0 on a Tcl error, so the old
+# GDS is removed first and a missing one fails.
 layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
 
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
+	rm -f $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl \
 	    < /dev/null > $*.log 2>&1 || { tail -20 $*.log; exit 1; }
 	@test -s $@ || { echo "$@ was not written" >&2; exit 1; }

@@ -28,8 +28,8 @@ valor-stage summing-node pedestal at the early sampling edge
 .csparam tstop   = {tfall2+20n}
 .csparam tbefore = {tfall1-2n}
 .csparam tafter  = {tfall1+3n}
-.csparam tfloat  = {tfall2+1.5n}
-.csparam tmoved  = {tfall2+4.5n}
+.csparam tfloat  = {tfall2+2.3n}
+.csparam tmoved  = {tfall2+4.8n}
 .csparam dvin    = {dvin}
 
 *==============================================================================
@@ -73,7 +73,7 @@ xic5   high  0 0 vddb vddb c5 sky130_fd_sc_hd__inv_1
 *==============================================================================
 * Input through 50 ohm, 20 mV step on VINP in period 2
 *==============================================================================
-vinp vinps 0 pwl(0 {vicm+vin/2} {tfall2+2n} {vicm+vin/2} {tfall2+2n+tedge} {vicm+vin/2+dvin})
+vinp vinps 0 pwl(0 {vicm+vin/2} {tfall2+2.5n} {vicm+vin/2} {tfall2+2.5n+tedge} {vicm+vin/2+dvin})
 vinn vinns 0 {vicm-vin/2}
 rinp vinps vinp 50
 rinn vinns vinn 50
@@ -91,9 +91,14 @@ xbias  ibias pd nref nb nc pb pc vdd 0 vs_bias
 cresp  resp 0 0.5p
 cresn  resn 0 0.5p
 
-* Six comparators on CS and STRB
-clcs   cs   0 60f
-clstrb strb 0 90f
+* Gates of the six comparators on the shared controls
+cl_p1e  p1e  0 18f
+cl_p1eb p1eb 0 72f
+cl_trk  trk  0 30f
+cl_trkb trkb 0 290f
+cl_tap  tap  0 30f
+cl_tapb tapb 0 290f
+cl_strb strb 0 140f
 
 *==============================================================================
 * Run and measure

@@ -4,10 +4,12 @@ valor-stage whole-stage conversion bench
 *------------------------------------------------------------------------------
 .include netlist/vs_stage.spice
 
-* KLU gives the same results as the default solver, faster. The default
-* tolerances, and steps of up to 10 ns in the quiet part of each phase, were
-* checked once against reltol 1e-4 and 0.5 ns steps.
-.options klu
+* KLU gives the same results as the default solver, faster. trtol 1 holds
+* the error control of each step to reltol itself. With it, and with steps of
+* up to 10 ns in the quiet part of each phase, the stage bench at tt gave the
+* same codes as reltol 1e-4 with 0.5 ns steps, and residue errors within
+* 0.02 mV of it.
+.options klu trtol=1
 
 *==============================================================================
 * Timing and levels
@@ -18,13 +20,13 @@ valor-stage whole-stage conversion bench
 .param tedge   = 0.5n
 .param tnov    = 5n
 .param vicm    = 0.9
-.param nwake   = 9
-.param tpd     = {t0+period+2n}
+.param nwake   = 8
+.param tpd     = {t0+2n}
 .param tstop   = {t0+(nwake+33)*period}
 .csparam tstop = {tstop}
 
-* PD falls 2 ns after the second PH1 rise, so the eighth edge after it is
-* edge 9, whose sample is the first valid one. The staircase runs from -600
+* The stage starts in power-down and PD falls 2 ns after the first PH1 rise,
+* so the eighth edge after it is edge 8, whose sample is the first valid one. The staircase runs from -600
 * to +600 mV in 31 steps and holds its last level one period longer in case
 * READY comes a period late.
 .func lev(j)   {-0.6+1.2*j/31}

@@ -77,8 +77,8 @@ xbufp   op    VSS VSS VDD VDD opb   sky130_fd_sc_hd__inv_1
 xbufn   on    VSS VSS VDD VDD onb   sky130_fd_sc_hd__inv_1
 xlatchp opb   qb    VSS VSS VDD VDD q     sky130_fd_sc_hd__nor2_1
 xlatchn onb   q     VSS VSS VDD VDD qb    sky130_fd_sc_hd__nor2_1
-xout    qb    VSS VSS VDD VDD OUT   sky130_fd_sc_hd__inv_2
-xdummy  q     VSS VSS VDD VDD qdum  sky130_fd_sc_hd__inv_2
+xout    qb    VSS VSS VDD VDD OUT   sky130_fd_sc_hd__inv_1
+xdummy  q     VSS VSS VDD VDD qdum  sky130_fd_sc_hd__inv_1
 
 *------------------------------------------------------------------------------
 * Wire estimates

@@ -224,9 +224,11 @@ foreach vs 0.6 -0.6
   if $vs > 0
     echo "dc_gain_pos_db = $&gdb"
     echo "dc_loop_gain_pos_db = $&ldb"
+    set gain_pos = "$&gdb"
   else
     echo "dc_gain_neg_db = $&gdb"
     echo "dc_loop_gain_neg_db = $&ldb"
+    set gain_neg = "$&gdb"
   end
   op
   let vod = v(outp)-v(outn)
@@ -238,5 +240,13 @@ foreach vs 0.6 -0.6
   alter @vinjp[acmag] = 0
   alter @vinjn[acmag] = 0
 end
+
+* Lower of the two swing gains
+let gsw = $gain_pos
+let gneg = $gain_neg
+if gneg < gsw
+  let gsw = gneg
+end
+echo "dc_gain_swing_db = $&gsw"
 .endc
 .end

@@ -13,7 +13,7 @@
 *==============================================================================
 * Reference device and its export
 *==============================================================================
-XMR   IBIAS IBIAS VSS  VSS sky130_fd_pr__nfet_01v8 w=2.5 l=2   ad=0.73 as=0.73 pd=5.58  ps=5.58  ; 10 uA unit, copied by the OTA sinks
+XMR   IBIAS IBIAS VSS  VSS sky130_fd_pr__nfet_01v8 w=5   l=2        ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 10 uA reference unit, copied finger for finger by XMA and the OTA sinks
 XRREF IBIAS NREF  VSS      sky130_fd_pr__res_high_po_0p35 l=20            ; about 20 k, separates the pin from the CMFB line
 
 *==============================================================================
@@ -28,21 +28,21 @@ XMGZ  NG    PD    VSS  VSS sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 
 *==============================================================================
 * PB: p source gate
 *==============================================================================
-XMA   PB    NG    VSS  VSS sky130_fd_pr__nfet_01v8 w=5   l=2   ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 2 x the reference, 20 uA
-XMPB  PB    PB    VDD  VDD sky130_fd_pr__pfet_01v8 w=16  l=2   ad=4.64 as=4.64 pd=32.58 ps=32.58 ; OTA source density (w=80 for 100 uA)
+XMA   PB    NG    VSS  VSS sky130_fd_pr__nfet_01v8 w=5   l=2   m=2  ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 2 x the reference unit, 20 uA
+XMPB  PB    PB    VDD  VDD sky130_fd_pr__pfet_01v8 w=10  l=2   m=4  ad=2.9  as=2.9  pd=20.58 ps=20.58 ; PB unit w=10 l=2 at 5 uA, the OTA sources take 22 of them
 XMPZ  PB    PDB   VDD  VDD sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; pulls PB to VDD in power-down
 
 *==============================================================================
 * NB: tail gate
 *==============================================================================
-XMB   NB    PB    VDD  VDD sky130_fd_pr__pfet_01v8 w=8   l=2   ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 10 uA
-XMNB  NB    NB    VSS  VSS sky130_fd_pr__nfet_01v8 w=7   l=2   ad=2.03 as=2.03 pd=14.58 ps=14.58 ; tail unit, a twelfth of XM0
+XMB   NB    PB    VDD  VDD sky130_fd_pr__pfet_01v8 w=10  l=2   m=2  ad=2.9  as=2.9  pd=20.58 ps=20.58 ; 2 PB units, 10 uA
+XMNB  NB    NB    VSS  VSS sky130_fd_pr__nfet_01v8 w=7   l=2   ad=2.03 as=2.03 pd=14.58 ps=14.58 ; tail unit, a sixteenth of XM0
 XMNZ  NB    PD    VSS  VSS sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; grounds NB in power-down
 
 *==============================================================================
 * NC: n cascode gate
 *==============================================================================
-XMC   NC    PB    VDD  VDD sky130_fd_pr__pfet_01v8 w=8   l=2   ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 10 uA
+XMC   NC    PB    VDD  VDD sky130_fd_pr__pfet_01v8 w=10  l=2   m=2  ad=2.9  as=2.9  pd=20.58 ps=20.58 ; 2 PB units, 10 uA
 XMCD  NC    NC    VSS  VSS sky130_fd_pr__nfet_01v8 w=1.6 l=4   ad=0.46 as=0.46 pd=3.78 ps=3.78 ; long diode, leaves the OTA sinks about 0.1 V above vdsat
 XMCZ  NC    PD    VSS  VSS sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; grounds NC in power-down, cuts the OTA sink path
 
@@ -50,7 +50,7 @@ XMCZ  NC    PD    VSS  VSS sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 
 * PC: p cascode gate
 *==============================================================================
 XMD   PC    NB    VSS  VSS sky130_fd_pr__nfet_01v8 w=7   l=2   ad=2.03 as=2.03 pd=14.58 ps=14.58 ; tail unit, low vdsat because PC is near 0.25 V at ss_cold
-XMDD  PC    PC    VDD  VDD sky130_fd_pr__pfet_01v8 w=1   l=1   ad=0.29 as=0.29 pd=2.58 ps=2.58 ; narrow diode, its extra drop is the p source headroom
+XMDD  PC    PC    VDD  VDD sky130_fd_pr__pfet_01v8 w=1.5 l=1        ad=0.44 as=0.44 pd=3.58  ps=3.58 ; narrow diode, holds the OTA folding nodes 0.21 V or more below VDD
 XMDZ  PC    PDB   VDD  VDD sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; pulls PC to VDD in power-down
 
 *==============================================================================

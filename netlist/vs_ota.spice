@@ -15,8 +15,8 @@
 * Input pair and tail
 *==============================================================================
 XM0  TAIL NB   VSS  VSS sky130_fd_pr__nfet_01v8     w=7    l=2   m=16 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; 16 x the NB unit, vdsat at most 0.17 V with 0.22 V or more across it
-XM1  FN   INP  TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=19.5 l=0.5       ad=5.65 as=5.65 pd=39.58 ps=39.58 ; gm/id 13 or more, LVT keeps the tail in saturation, 45 fF of gate on the summing node
-XM2  FP   INN  TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=19.5 l=0.5       ad=5.65 as=5.65 pd=39.58 ps=39.58 ; matched to XM1
+XM1  FN   INP  TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=4.88 l=0.5   m=4  ad=1.42 as=1.42 pd=10.34 ps=10.34 ; gm/id 13 or more, LVT keeps the tail in saturation, 45 fF of gate on the summing node
+XM2  FP   INN  TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=4.88 l=0.5   m=4  ad=1.42 as=1.42 pd=10.34 ps=10.34 ; matched to XM1, fingers AABBBBAA between dummies
 
 *==============================================================================
 * Folding sources and p cascodes
@@ -43,19 +43,5 @@ XMRA OUTP RST  VCM  VSS sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15      ad=0.58 a
 XMRB OUTP RSTB VCM  VDD sky130_fd_pr__pfet_01v8_lvt w=4    l=0.35      ad=1.16 as=1.16 pd=8.58  ps=8.58  ; LVT pfet needs l >= 0.35
 XMRC OUTN RST  VCM  VSS sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15      ad=0.58 as=0.58 pd=4.58  ps=4.58  ; as XMRA
 XMRD OUTN RSTB VCM  VDD sky130_fd_pr__pfet_01v8_lvt w=4    l=0.35      ad=1.16 as=1.16 pd=8.58  ps=8.58  ; as XMRB
-
-*==============================================================================
-* Wire estimates
-*==============================================================================
-CWINP INP  VSS 4f
-CWINN INN  VSS 4f
-CWTL  TAIL VSS 5f
-CWFN  FN   VSS 6f
-CWFP  FP   VSS 6f
-CWSN  SN   VSS 3f
-CWSP  SP   VSS 3f
-CWON  OUTN VSS 10f
-CWOP  OUTP VSS 10f
-CWCM  CMC  VSS 5f
 
 .ends vs_ota

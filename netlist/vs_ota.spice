@@ -15,7 +15,7 @@
 * Input pair and tail
 *==============================================================================
 XM0  TAIL NB   VSS  VSS sky130_fd_pr__nfet_01v8     w=7    l=2   m=16 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; 16 x the NB unit, vdsat at most 0.17 V with 0.22 V or more across it
-XM1  FN   INP  TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=4.88 l=0.5   m=4  ad=1.42 as=1.42 pd=10.34 ps=10.34 ; gm/id 13 or more, LVT keeps the tail in saturation, 45 fF of gate on the summing node
+XM1  FN   INP  TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=4.88 l=0.5   m=4  ad=1.42 as=1.42 pd=10.34 ps=10.34 ; gm/id 13 or more, LVT keeps the tail in saturation, 47 fF of gate on the summing node
 XM2  FP   INN  TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=4.88 l=0.5   m=4  ad=1.42 as=1.42 pd=10.34 ps=10.34 ; matched to XM1, fingers AABBBBAA between dummies
 
 *==============================================================================

@@ -1,11 +1,9 @@
 #------------------------------------------------------------------------------
 # vs_ota.tcl  Folded-cascode OTA drawn from the kit's generators
 #------------------------------------------------------------------------------
-# Rows are stacked upward from the tail. Each generated device keeps its own
-# guard ring, takes its gate contacts on top only, and has every source and
-# drain strip carried down in metal1 to a metal2 bar of its net below it. Gate
-# runs rise in metal1 to metal2 bars above it. The bars end on metal3 trunks
-# in one column on the right, and the ports are labelled on those trunks.
+# Every source and drain strip is carried down in metal1 to a metal2 bar of
+# its net below the device, and every gate run rises to a bar above it. The
+# bars end on metal3 trunks in one column on the right.
 
 cellname rename (UNNAMED) vs_ota
 load vs_ota
@@ -17,7 +15,6 @@ drc off
 #==============================================================================
 # Strip pitch is l + 0.29. With gate contacts on top only, the diffusion sits
 # below the cell centre and the gate pad row above it, by these amounts.
-set well_margin 0.265
 array set diff_shift {n -0.155 p -0.18}
 array set pad_rise   {n 0.275  p 0.32}
 
@@ -31,10 +28,9 @@ set cell_gap    2.5
 # Devices, one row a list, bottom to top
 #==============================================================================
 # Each entry: name model w l nf gates strips. A gate "d" is a dummy finger
-# whose gate is tied to its outer strip, so all three of its terminals are on
-# the net of the two strips beside it. Fingers of one net that share a drain strip alternate in
-# pairs, so the p sources interleave as ABAB... over two rows of opposite
-# order and the input pair is AABBBBAA between dummies.
+# tied to its outer strip, so LVS drops it as shorted. Fingers sharing a
+# drain strip belong to one device, so the p sources alternate in pairs over
+# two rows of opposite order and the input pair is AABBBBAA.
 proc repeat {count item} {
     set result {}
     for {set i 0} {$i < $count} {incr i} {lappend result $item}
@@ -145,12 +141,12 @@ foreach row $rows {
         box ${x}um ${cell_bottom}um ${x}um ${cell_bottom}um
         magic::gencell sky130::sky130_fd_pr__$model $name w $w l $l nf $nf \
             topc 1 botc 0 viagl 100 viagr 100 viagt 0 viagb 0
-        select cell $name
-        lassign [box values] bx1 by1 bx2 by2
-        set half_width  [expr {($bx2-$bx1)/2.0 - $well_margin}]
-        set half_height [expr {($by2-$by1)/2.0 - $well_margin}]
-        set cx [expr {($bx1+$bx2)/2.0}]
-        set cy [expr {($by1+$by2)/2.0}]
+        set fixed [cellname list property [instance list celldef $name] FIXED_BBOX]
+        lassign $fixed fx1 fy1 fx2 fy2
+        set half_width  $fx2
+        set half_height $fy2
+        set cx [expr {$x - $fx1}]
+        set cy [expr {$cell_bottom - $fy1}]
         lappend placed [list $device $cx $cy $half_width $half_height]
         set x [expr {$cx + $half_width + $cell_gap}]
         if {$cy + $half_height > $cell_top} {set cell_top [expr {$cy + $half_height}]}

@@ -155,12 +155,13 @@ xlrdy ready 0 0 vddb vddb lrdy sky130_fd_sc_hd__inv_1
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vinp) v(vinn) v(resp) v(resn) v(vrefp) v(vrefn) v(vrefps) v(vrefns) v(vcms) v(vdd)
+save v(vinp) v(vinn) v(resp) v(resn) v(vrefp) v(vrefn) v(vrefps) v(vrefns) v(vcms) v(vcm) v(vdd)
 + v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(ph1e) v(ph2) v(ready)
 + i(vvdd) i(vvrefp) i(vvrefn) i(vvcm)
 tran 0.5n $&tstop 0 10n
 let vin    = v(vinp)-v(vinn)
 let res    = v(resp)-v(resn)
+let cm     = (v(resp)+v(resn))/2-v(vcm)
 let vref   = v(vrefp)-v(vrefn)
 let c0     = v(c0)
 let c1     = v(c1)
@@ -176,7 +177,7 @@ let pvdd   = -v(vdd)*i(vvdd)
 let pvrefp = -v(vrefps)*i(vvrefp)
 let pvrefn = -v(vrefns)*i(vvrefn)
 let pvcm   = -v(vcms)*i(vvcm)
-linearize vin res vref c0 c1 c2 c3 c4 c5 ph1e ph2 ready vdd pvdd pvrefp pvrefn pvcm
-wrdata stage.txt vin res vref c0 c1 c2 c3 c4 c5 ph1e ph2 ready vdd pvdd pvrefp pvrefn pvcm
+linearize vin res cm vref c0 c1 c2 c3 c4 c5 ph1e ph2 ready vdd pvdd pvrefp pvrefn pvcm
+wrdata stage.txt vin res cm vref c0 c1 c2 c3 c4 c5 ph1e ph2 ready vdd pvdd pvrefp pvrefn pvcm
 .endc
 .end

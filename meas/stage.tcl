@@ -7,7 +7,7 @@
 source [file join [file dirname [info script]] residue.tcl]
 
 proc stage_figures {path expected} {
-    set want {time vin res vref c0 c1 c2 c3 c4 c5 ph1e ph2 ready vdd pvdd pvrefp pvrefn pvcm}
+    set want {time vin res cm vref c0 c1 c2 c3 c4 c5 ph1e ph2 ready vdd pvdd pvrefp pvrefn pvcm}
     set table [residue::read_table $path $want]
     set time [dict get $table time]
     set vdd [residue::sample $time [dict get $table vdd] [lindex $time end]]
@@ -28,11 +28,16 @@ proc stage_figures {path expected} {
         error "[llength $valid] conversions after READY, $expected expected"
     }
 
+    # Output common mode against VCM where the residue is read
     set errors 0
     set start 0.0
+    set common 0.0
     foreach record $valid {
         incr errors [residue::code_error $record]
         set start [expr {max($start, abs([dict get $record start]))}]
+        set at [expr {[dict get $record end_time] - 1e-9}]
+        set offset [residue::sample $time [dict get $table cm] $at]
+        set common [expr {max($common, abs($offset))}]
     }
     set worst [residue::worst_error $valid]
 
@@ -48,7 +53,7 @@ proc stage_figures {path expected} {
 
     return [dict create conversions [llength $valid] code_errors $errors \
         residue_error_mv [expr {1e3 * $worst}] power_mw [expr {1e3 * $power}] \
-        ph2_start_mv [expr {1e3 * $start}] ready_us [expr {1e6 * $ready_time}]]
+        ph2_start_mv [expr {1e3 * $start}] output_cm_mv [expr {1e3 * $common}] ready_us [expr {1e6 * $ready_time}]]
 }
 
 if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {

@@ -66,6 +66,16 @@ test worst-last {larger error last} -body {
     near [dict get $f residue_error_mv] 0.3
 } -result 1
 
+test output-common-mode {a 5 mV common-mode offset is read as 5 mV} -body {
+    set f [figures_of -common 5e-3]
+    near [dict get $f output_cm_mv] 5.0
+} -result 1
+
+test output-common-mode-negative {a negative offset counts by magnitude} -body {
+    set f [figures_of -common -3e-3]
+    near [dict get $f output_cm_mv] 3.0
+} -result 1
+
 test start-worst {output at the PH2 rise is zero on a clean record} -body {
     set f [figures_of]
     near [dict get $f ph2_start_mv] 0.0

@@ -9,13 +9,14 @@
 #   -ready 1          0 leaves READY low for the whole record
 #   -drift V          input slope during PH1 (V/s), so the sampling edge matters
 #   -power {pvdd pvrefp pvrefn pvcm}  constant source powers (W)
+#   -common V         output common mode against VCM during PH2 (V)
 # Conversion 0 is the first one after READY. Two conversions run before READY
 # with large errors, which the measurement must ignore.
 
 proc write_stage_table {path args} {
     array set option {
         -conversions 8 -errors {} -codes {} -residues {} -ready 1 -drift 0.0
-        -power {1.0e-3 2.0e-5 -3.0e-5 1.0e-5}
+        -power {1.0e-3 2.0e-5 -3.0e-5 1.0e-5} -common 0.0
     }
     array set option $args
 
@@ -33,7 +34,7 @@ proc write_stage_table {path args} {
 
     set channel [open $path w]
     puts $channel "# Written by tests/cases/synthetic.tcl"
-    puts $channel "time vin res vref c0 c1 c2 c3 c4 c5 ph1e ph2 ready vdd pvdd pvrefp pvrefn pvcm"
+    puts $channel "time vin res cm vref c0 c1 c2 c3 c4 c5 ph1e ph2 ready vdd pvdd pvrefp pvrefn pvcm"
     set samples [expr {int($total * $period / $step)}]
     for {set i 0} {$i <= $samples} {incr i} {
         set t [expr {$i * $step}]
@@ -70,7 +71,8 @@ proc write_stage_table {path args} {
         for {set b 0} {$b < 6} {incr b} {
             lappend bits [expr {$b < $d + 3 ? $vdd : 0.0}]
         }
-        puts $channel [join [list $t $vin $res $vref {*}$bits $ph1e $ph2 $ready $vdd \
+        set cm [expr {$phase < 201e-9 ? 0.0 : $option(-common)}]
+        puts $channel [join [list $t $vin $res $cm $vref {*}$bits $ph1e $ph2 $ready $vdd \
             $pvdd $pvrefp $pvrefn $pvcm] " "]
     }
     close $channel

@@ -31,13 +31,25 @@ corners: seq
 wake: seq
 	$(SIGNOFF) sim $(CONFIG) wake --corner $(CORNER)
 
-# The two crossings that the supply and temperature ranges allow, run once
-# outside CI and recorded in the design review
-crossings: seq layout
-	for bench in stage wake; do \
-	    $(SIGNOFF) sim $(CONFIG) $$bench --corner ss_cold --at temp=85 --at vdd=1.71 --at fs_mhz=2.5 || exit 1; \
-	    $(SIGNOFF) sim $(CONFIG) $$bench --corner ff_hot --at temp=-20 --at vdd=1.71 --at fs_mhz=2.5 || exit 1; \
-	done
+# The two crossings that the supply and temperature ranges allow, every bench
+# once, outside CI, recorded in the design review. Run with make -j.
+CROSS_BENCHES := stage wake subadc mdac pedestal offset loop noise bias
+CROSS_HOT     := --corner ss_cold --at temp=85 --at vdd=1.71
+CROSS_COLD    := --corner ff_hot --at temp=-20 --at vdd=1.71
+
+crossings: $(foreach bench,$(CROSS_BENCHES),crossing-$(bench)-hot crossing-$(bench)-cold)
+
+crossing-%-hot: seq layout
+	$(SIGNOFF) sim $(CONFIG) $* $(CROSS_HOT) $(if $(filter stage,$*),--at fs_mhz=2.5) \
+	    --samples 0 --out build/crossings/$*-hot > build/crossings-$*-hot.log 2>&1 \
+	    || { tail -5 build/crossings-$*-hot.log; exit 1; }
+	@head -1 build/crossings-$*-hot.log
+
+crossing-%-cold: seq layout
+	$(SIGNOFF) sim $(CONFIG) $* $(CROSS_COLD) $(if $(filter stage,$*),--at fs_mhz=2.5) \
+	    --samples 0 --out build/crossings/$*-cold > build/crossings-$*-cold.log 2>&1 \
+	    || { tail -5 build/crossings-$*-cold.log; exit 1; }
+	@head -1 build/crossings-$*-cold.log
 
 #==============================================================================
 # Drawn core

@@ -4,6 +4,10 @@ valor-stage MDAC residue at full output swing, codes forced
 *------------------------------------------------------------------------------
 .include netlist/vs_mdac.spice
 
+* trtol 1 holds the error control of each step to reltol itself, as in the
+* stage bench, where the default added 0.6 mV of residue error.
+.options trtol=1
+
 *==============================================================================
 * Timing and cases
 *==============================================================================

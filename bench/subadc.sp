@@ -5,6 +5,10 @@ valor-stage sub-ADC thresholds in the stage timing
 .include netlist/vs_subadc.spice
 .include netlist/vs_mdac.spice
 
+* trtol 1 holds the error control of each step to reltol itself. With the
+* default the thresholds of a corner scattered by up to 15 mV.
+.options trtol=1
+
 *==============================================================================
 * Timing and search
 *==============================================================================

@@ -5,6 +5,10 @@ valor-stage sub-ADC memory and tracking lag
 .include netlist/vs_subadc.spice
 .include netlist/vs_mdac.spice
 
+* trtol 1 holds the error control of each step to reltol itself, as in the
+* sub-ADC bench, whose thresholds scattered by up to 15 mV with the default.
+.options trtol=1
+
 *==============================================================================
 * Timing and input
 *==============================================================================

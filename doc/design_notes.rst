@@ -89,14 +89,44 @@ which are open at every analysed frequency. The CMFB replica source is
 clamped at 0.3 V, because below ground it turned on the preset switch and
 latched the operating point with NREF pulled down.
 
-2.6 Gain at the slow hot crossing (open)
-----------------------------------------
+2.6 Gain at the slow hot crossing
+---------------------------------
 
-At ss, 85 °C and 1.71 V the OTA gain at ±0.6 V differential output is
-60.9 dB against the 70 dB target, and 74.1 dB at zero output (loop bench,
-schematic), so a device of the output branch leaves saturation at full swing.
-Which one was not checked yet. The loop gain of 48.5 dB would leave about
-0.57 mV of residue error at the input. No fix is made yet.
+At ss, 85 °C and 1.71 V the OTA gain at ±0.6 V differential output was
+60.9 dB against 74.1 dB at zero output. With the outputs at 1.18 V and
+0.58 V the p cascode had 0.18 V across it against a saturation voltage of
+0.14 V, because its source device (w=80 l=2, saturation voltage 0.27 V) and
+the low PC held FP at 1.36 V, and the n cascode sat 0.1 V from triode above a
+sink of 0.26 V saturation voltage. The p sources are now 22 units of w=10
+l=2 and the sinks 3 units of w=5 l=2, each with a saturation voltage of
+0.2 V or less, a wider PC diode raises FP to 1.44 V or more, and the cascode
+branches carry 30 µA. The gain at ±0.6 V output is 72.3 dB at that crossing
+(loop bench, extracted OTA).
+
+With unit mirrors alone the gain there was only 64.3 dB, because PC still
+held FP at 1.38 V. The wider PC diode gave the p cascode its headroom.
+
+2.7 Noise after the headroom fix
+--------------------------------
+
+The lower saturation voltage raised the gm of the p sources, and the OTA
+share of the noise reached 78.5 µV at ff_hot against its 75 µV share. The
+tail was raised to 16 units and the cascode current cut to 30 µA, which
+restored the ratio of folding-branch to input gm. The share is 74.0 µV
+(noise bench, extracted OTA).
+
+2.8 Output common mode 40 mV low
+--------------------------------
+
+The sky130 models change their parameters with device width, so a wide
+single device does not copy a narrow reference. The sinks were one w=10
+device copying a w=2.5 reference and carried 15 % more than four copies
+would, and the CMFB pulled CMC 17 mV below NREF to absorb it. The loop bench
+was right and the circuit wrong. Every mirror is now made of copies of its
+reference unit (m) and drawn finger by finger, and the output common mode is
+within +7 mV of VCM at every corner. The rest is channel-length modulation
+of the tail, which has 0.22 to 0.30 V across it against 0.69 V on its
+reference diode.
 
 3. Sub-ADC
 ==========
@@ -255,3 +285,66 @@ synthesised Verilog and places and routes that same netlist.
 The flow found removal misses of up to -0.114 ns at the counter's reset pins
 at the fast corner. The post-CTS repair adds hold buffers, and the hold
 margin was raised to 0.25 ns.
+
+6. Layout
+=========
+
+6.1 Via enclosures and small metal
+----------------------------------
+
+The first drawn blocks failed m2.5, via.5a, via2.5, m4.3 and m1.6 in both
+DRC decks. Magic's via shapes carry only the minimum metal around the cut,
+while the kit wants 0.085 µm on two adjacent edges, and the generator's
+unused gate contact is under the minimum metal1 area. Every via now gets a
+metal square of its own, source and drain metal is widened, and the unused
+gate contacts are widened to 0.4 µm. Magic judges the top cell's own metal1
+at a via1, not the generator's strip under it, so the top-cell metal1 around
+those vias is extended too.
+
+6.2 Latch-up spacing of the top-plate switches
+----------------------------------------------
+
+The 16 µm top-plate switches had diffusion more than 15 µm from a substrate
+tap (LU.2). Full-height taps now sit beside them.
+
+6.3 Pedestal of the drawn array
+-------------------------------
+
+The first drawn array placed the top-plate switches at the ends of a 270 µm
+block, so G1E and G1ED were long and G1E fell about 1 ns later than on the
+schematic. XP and XN were still moving 3 ns after the P1E fall, for a
+pedestal of 0.47 mV and 0.92 mV between the sides at tt. The switch pairs and
+their driver chain now sit in the middle, with the array centred on them.
+The chain's tracks then crossed the XP riser but not the XN riser (0.76 fF to
+P1EB), and XP stepped +0.61 mV against +0.17 mV on XN. The risers of the
+chain now sit between the two switch pairs, ordered by edge direction, and
+XP and XN see G1E and G1ED within 0.02 fF. The step between the sides is
+0.004 mV at tt (pedestal bench, extracted array). On the extracted array XP
+settles about 2.4 ns after the P1E edge at ss_cold, so the pedestal bench
+now reads the floating level at 2.3 ns and steps the input at 2.5 ns.
+
+6.4 Capacitor ratio of the drawn array
+--------------------------------------
+
+The wiring between each unit's top plate and its own bottom plate first
+ranged from 13.9 to 19.7 fF, a ratio error of 0.34 % between the sides. The
+summing trunks ran along a bottom-plate line, one bottom-plate riser ran
+beside the XN riser for 100 µm, the outer bottom-plate lines sat 1.8 µm from
+the next column's top plates, and metal4 bottom-plate lines crossed under
+the metal5 summing lines unevenly. The trunks now run over the dummy
+columns, every gap has a VSS shield, and the bottom-plate lines are metal3.
+The ratio error is 0.075 % at tt (array bench, extracted).
+
+6.5 Dummies that LVS kept
+-------------------------
+
+OTA dummies whose gate sat on NB, CMC, PB or VSS with source and drain
+shorted were not dropped by LVS. Each dummy's gate is now tied to its own
+shorted strip.
+
+6.6 Stale layout after a script error
+-------------------------------------
+
+Magic exits 0 after a Tcl error, so a failing layout script left the previous
+GDS in place and the build went on. The Makefile removes the GDS before Magic
+runs and fails when none is written.

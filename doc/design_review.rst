@@ -151,7 +151,97 @@ on the design as built.
        VREFN and VCM, leaving out only IBIAS.
      - wake bench; measurement test pd-current-reference
 
-3. Crossings
+3. Review of the first cut
+==========================
+
+The first cut on transistors was reviewed against its own netlists and
+stage records. Each finding below is a failing case on that cut, with the
+fix now in the design and the run that covers it. Figures are from the
+signoff run named in the README's results, with vs_mdac_array, vs_ota and
+vs_cmfb extracted and the rest on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 36 30 30
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - FC1
+     - high
+     - Sub-ADC at ss_cold with the input 19 mV under the +75 mV threshold:
+       the comparator decides high, because its plates are far from their
+       taps when STRB rises 3.7 ns after the P1E fall, and the strobe's kick
+       then flips the gates.
+     - LVT track and tap gates (2 kΩ worst at ss_cold), a 4 kΩ ladder whose
+       slowest mode decays before the strobe, STRB on the P1 fall 5 ns after
+       P1E at every corner, and a sharp strobe edge from a buf_8.
+     - subadc bench, project row subadc_threshold (worst of six thresholds,
+       found to 1 mV by bisection, at most 10 mV) at every corner: FIG_SUBADC
+   * - FC2
+     - high
+     - The gate-side reset switches measure 1.9 MΩ at ss_cold, so a
+       previous sample of +0.3 V leaves 73 mV on the gates at the next
+       P1E fall.
+     - LVT gate-side transmission gates of 7 kΩ worst at ss_cold, a 1 ns
+       reset.
+     - subadc_dynamic bench at ss_cold, samples alternating between +0.55
+       and -0.55 V: project row alternating_codes (no code error), and the
+       gate memory printed (FIG_MEMORY)
+   * - FC3
+     - high
+     - Standard-Vt track and tap gates of about 300 kΩ at ss_cold lag a
+       full-scale 1.25 MHz sine by about 72 mV while the MDAC lags by 2 mV.
+     - LVT track and tap gates, τ of 0.25 ns on the plate.
+     - subadc_dynamic bench at ss_cold, project row tracking_lag: the
+       difference between the sampled input of the middle comparator and of
+       the MDAC at the zero crossings of a full-scale 1.25 MHz sine, at most
+       20 mV (FIG_LAG)
+   * - FC4
+     - medium
+     - The ladder's top cut switch drops 10.4 mV at ss_cold, so the ±375 mV
+       thresholds sit 10.3 mV inside their places.
+     - LVT cut switches of about 10 Ω each (w=800 pfet, w=200 nfet), under
+       0.5 % of the 4 kΩ string.
+     - subadc_threshold row, which judges absolute thresholds against VREF at
+       the pins
+   * - FC5
+     - high
+     - The staircase stops 18.75 mV short of full scale, so a gain that falls
+       only at ±0.6 V output is never seen.
+     - The staircase runs from -600 to +600 mV. A code error now allows an
+       input beyond the sagged VREF to carry the residue beyond VREF by four
+       times its excess. A forced-code MDAC bench puts the residue at ±0.6 V.
+     - stage bench at every corner; mdac bench, project row
+       residue_error_full_swing (at most 0.6 mV): FIG_FULLSWING
+   * - FC6
+     - high
+     - OTA gain at ±0.6 V output of 60.9 dB at ss, 85 °C, 1.71 V.
+     - Unit-built sources and sinks with saturation voltages of 0.2 V or
+       less, a higher PC and 30 µA cascode branches.
+     - loop bench, project rows ota_gain_swing_hot and ota_gain_swing_cold at
+       85 °C and -20 °C, 1.71 V, at every corner's process: FIG_SWING
+   * - FC7
+     - high
+     - One stage run took 35 CPU-minutes and CI 48 minutes on 8 cores, so a
+       2-core machine could not land in 120 minutes.
+     - The comparators settle before the strobe (FC1), so the stage and wake
+       benches run at reltol 1e-3 with trtol 1 and steps up to 10 ns, checked
+       once against reltol 1e-4; one set of comparator controls for all six
+       comparators; single-strength kit gates where the load allows.
+     - README: CPU time of one stage run at tt, and the CPU and wall time
+       of the whole CI run
+   * - FC8
+     - low
+     - The output common mode sits about 40 mV under VCM in the loop bench.
+     - Mirrors built from copies of their reference unit, which the width
+       dependence of the models had put 15 % off.
+     - loop bench vocm_v and stage bench output_cm_mv at every corner:
+       FIG_CM
+
+4. Crossings
 ============
 
 The short benches were run once outside CI at the two crossings that the

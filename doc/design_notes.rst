@@ -212,8 +212,11 @@ threshold. The cause was the comparator that had not settled at its strobe
 errors within 0.02 mV of it. With the default trtol of 7 the residue error
 grew to 0.84 mV, because the error control let the held input and the summing
 nodes drift by about a millivolt over the quiet part of each phase. The
-offset and pedestal benches judge differences of a fraction of a millivolt
-and keep reltol 1e-4.
+sub-ADC bench showed the same: with the default trtol its thresholds
+scattered by up to 15 mV and changed sign between corners, and with trtol 1
+they agree with reltol 1e-4 and lie within 6 mV of their places. The sub-ADC
+and MDAC benches run with trtol 1 too. The offset and pedestal benches judge
+differences of a fraction of a millivolt and keep reltol 1e-4.
 
 4.2 Loose abstol on floating nodes
 ----------------------------------

@@ -11,8 +11,8 @@ valor-stage MDAC residue at full output swing, codes forced
 *==============================================================================
 * Timing and cases
 *==============================================================================
-* Each conversion puts the residue at +0.6 or -0.6 V: full-scale inputs with
-* the outer codes, then half-scale inputs with codes +1 and -1.
+* Conversions nstart to nstart+3 put the residue at +0.6 or -0.6 V: full-scale
+* inputs with the outer codes, then half-scale inputs with codes +1 and -1.
 .param period = 400n
 .param t0     = 2n
 .param tedge  = 0.5n
@@ -22,9 +22,12 @@ valor-stage MDAC residue at full output swing, codes forced
 .param lev1   = -0.6
 .param lev2   = 0.3
 .param lev3   = -0.3
-.func tstep(j) {t0+(j-0.25)*period}
-.func tcode(j) {t0+j*period+50n}
-.csparam tstop = {t0+4*period}
+.param nstart = 2
+.func tstep(j) {t0+(nstart+j-0.25)*period}
+.func tcode(j) {t0+(nstart+j)*period+50n}
+.csparam tstop  = {t0+(nstart+4)*period}
+.csparam nstart = {nstart}
+.csparam vhalf  = {vdd/2}
 
 *==============================================================================
 * Supplies, references and bias
@@ -52,8 +55,13 @@ vhi    hi    0 {vdd}
 xiph1  ph1n  0 0 vddb vddb ph1    sky130_fd_sc_hd__inv_4
 xiph1e ph1en 0 0 vddb vddb ph1e   sky130_fd_sc_hd__inv_4
 xiph2  ph2n  0 0 vddb vddb ph2    sky130_fd_sc_hd__inv_4
-xipds  hi    0 0 vddb vddb pds    sky130_fd_sc_hd__inv_1
+xipds  pdn   0 0 vddb vddb pds    sky130_fd_sc_hd__inv_1
 xirst  hi    0 0 vddb vddb otarst sky130_fd_sc_hd__inv_1
+
+* The MDAC starts in power-down, as the stage does, so the CMFB capacitors
+* hold their preset charge. PD falls 2 ns after the first PH1 rise, and the
+* bias has settled well before conversion nstart.
+vpd    pdn   0 pwl(0 0 {t0+2n} 0 {t0+2n+tedge} {vdd})
 
 * Codes +3, -3, +1, -1 (thermometer c0 to c5), changed during PH1
 vc01n  c01n  0 pwl(0 0 {tcode(1)} 0 {tcode(1)+tedge} {vdd} {tcode(2)} {vdd} {tcode(2)+tedge} 0)
@@ -114,9 +122,9 @@ let error = vector(4)
 let residue = vector(4)
 let k = 0
 while k < 4
-  let n = k + 1
-  meas tran ts when v(p1e)=0.9 fall=$&n
-  meas tran te when v(p2)=0.9 fall=$&n
+  let n = k + 1 + nstart
+  meas tran ts when v(p1e)=$&vhalf fall=$&n
+  meas tran te when v(p2)=$&vhalf fall=$&n
   let tend = te - 2n
   meas tran vs find vin at=$&ts
   meas tran rs find res at=$&tend

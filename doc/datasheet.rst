@@ -94,8 +94,10 @@ The phases below are given for 2.5 MS/s (T = 400 ns).
 
 The comparators sample at the PH1E fall together with the MDAC. About 1 ns
 later their input-side plates move from the input to their ladder taps, and
-about 3 ns later the strobe resolves the code, which is held until the next
-decision. The OTA outputs are held at VCM whenever PH2 is low, so every
+the strobe rises with the PH1 fall, 5 ns after the PH1E fall, so the code is
+resolved and held about 3 ns before PH2 rises. The ladder is 4 kΩ between
+VREFP and VREFN, so its taps settle from the charge of twelve plates before
+the strobe. The OTA outputs are held at VCM whenever PH2 is low, so every
 amplify phase starts from zero differential output.
 
 3.2 Power-down and wake-up

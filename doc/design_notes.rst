@@ -253,6 +253,16 @@ hi and tap. After each transient those names meant the bench nodes hi and
 tap, so the window never moved and every threshold came out at the edge of
 its window. The vectors now have names that no node has.
 
+4.6 Full-swing bench without a power-down start
+-----------------------------------------------
+
+At ss, 85 °C and 1.71 V the first MDAC full-swing bench read 4.7 mV of
+residue error, with the output common mode at 1.18 V. The bench started with
+PD low, so the operating point left CMC floating with no preset charge on
+the CMFB capacitors, and four periods were too few for the loop to pull the
+common mode back. The stage has no power-on reset and must start in
+power-down, so the bench now does too, and reads 0.18 mV there.
+
 5. Sequencer
 ============
 

@@ -20,15 +20,15 @@ include flow/seq.mk
 #==============================================================================
 # Benches while designing
 #==============================================================================
-stage: seq
+stage: seq layout
 	$(SIGNOFF) sim $(CONFIG) stage --corner $(CORNER)
 
-corners: seq
+corners: seq layout
 	for corner in tt ss_cold ff_hot; do \
 	    $(SIGNOFF) sim $(CONFIG) stage --corner $$corner || exit 1; \
 	done
 
-wake: seq
+wake: seq layout
 	$(SIGNOFF) sim $(CONFIG) wake --corner $(CORNER)
 
 # The two crossings that the supply and temperature ranges allow, every bench

@@ -115,21 +115,24 @@ that PH1 gives the first valid residue.
 4. Characteristics
 ==================
 
-Every figure below is from a schematic simulation with junction areas and
-estimated wire loads, in the signoff run of the continuous-integration script
-on a clean clone of commit 6732cba, whose circuits and benches later commits
-leave unchanged. No figure comes from an extracted layout
-yet, and the real-number model is not built yet. The corners are tt (1.8 V,
+Every figure below is from the signoff run of the continuous-integration
+script on a clean clone of commit 29cfd42, with vs_mdac_array, vs_ota and
+vs_cmfb simulated from their extracted layouts (capacitance only) and the
+other blocks from their schematics with junction areas and estimated wire
+loads. The real-number model is not built yet. The corners are tt (1.8 V,
 27 °C), ss_cold (ss, 1.71 V, -20 °C, high resistors and capacitors) and
-ff_hot (ff, 1.89 V, 85 °C, low resistors and capacitors).
+ff_hot (ff, 1.89 V, 85 °C, low resistors and capacitors). The crossings at
+1.71 V (ss at 85 °C, ff at -20 °C) are in the design review.
 
 4.1 Conversion
 --------------
 
 The stage bench releases power-down, waits for READY and converts a 32-level
-full-scale staircase through 50 Ω, with the residue loaded by 0.5 pF a side.
-The residue error is the largest magnitude of (VRES − (4·VIN − D·VREF))/4 over the
-conversions after READY, with D read from the code and VREF at the stage pins.
+staircase from -600 to +600 mV through 50 Ω, with the residue loaded by
+0.5 pF a side. The residue error is the largest magnitude of
+(VRES − (4·VIN − D·VREF))/4 over the conversions after READY, with D read
+from the code and VREF at the stage pins. The mdac bench forces the codes and
+puts the residue at ±0.6 V.
 
 .. list-table::
    :header-rows: 1
@@ -140,33 +143,48 @@ conversions after READY, with D read from the code and VREF at the stage pins.
      - tt
      - ss_cold
      - ff_hot
-   * - Code errors (code more than one level off, or residue beyond ±VREF)
+   * - Code errors (code more than one level off, or residue beyond ±VREF and its allowance)
      - 0
      - 0
      - 0
      - 0
    * - Residue error referred to input (mV)
-     - 0.6
-     - 0.159
-     - 0.091
-     - 0.201
+     - ≤ 0.6
+     - 0.241
+     - 0.145
+     - 0.370
+   * - Residue error at 4 MS/s, stretch (mV)
+     - ≤ 0.6
+     - 0.254
+     - 0.140
+     - 0.361
+   * - Residue error at ±0.6 V output, codes forced (mV)
+     - ≤ 0.6
+     - 0.163
+     - 0.155
+     - 0.191
    * - Active power, VDD and references (mW)
-     - 3
-     - 0.550
-     - 0.519
-     - 0.581
+     - ≤ 3 at tt
+     - 0.761
+     - 0.701
+     - 0.835
    * - Differential output when PH2 rises (mV)
-     -
-     - 82
-     - 116
-     - 50
-
-At ss_cold four codes of the staircase are one level high in magnitude, at
-inputs 19 mV inside the ±75 mV and ±225 mV thresholds. The redundancy takes
-them and the residue stays within ±VREF, but the cause is not found yet.
+     - 
+     - 54
+     - 72
+     - 28
+   * - Output common mode against VCM, end of PH2 (mV)
+     - 
+     - 4.5
+     - 6.2
+     - 2.6
 
 4.2 Amplifier
 -------------
+
+The loop bench opens the differential and common-mode loops in the amplify
+phase, the noise bench runs .noise in the same phase and adds sampled kT/C,
+and the pedestal bench measures the summing-node step as P1E opens.
 
 .. list-table::
    :header-rows: 1
@@ -179,42 +197,62 @@ them and the residue stays within ±VREF, but the cause is not found yet.
      - ff_hot
    * - Phase margin, amplify phase (°)
      - ≥ 60
-     - 87.0
-     - 92.1
-     - 86.0
+     - 84.4
+     - 88.4
+     - 83.4
    * - Common-mode loop phase margin (°)
      - ≥ 45
+     - 84.4
      - 86.7
-     - 89.4
-     - 86.2
+     - 84.3
    * - Gain-bandwidth (MHz)
-     -
+     - 
+     - 71.0
+     - 70.1
      - 71.3
-     - 71.8
-     - 70.0
+   * - OTA gain at zero output (dB)
+     - 
+     - 79.5
+     - 79.2
+     - 79.3
    * - OTA gain at ±0.6 V differential output (dB)
-     -
-     - 72.7
-     - 72.1
-     - 71.2
+     - ≥ 70
+     - 77.6
+     - 76.8
+     - 77.3
+   * - Output common mode, loop bench (mV)
+     - 
+     - 905.3
+     - 906.4
+     - 904.0
    * - Input-referred noise, estimate from .noise plus kT/C (µV)
      - ≤ 150
-     - 106
+     - 107
      - 94
      - 124
-   * - Sampling capacitance Cs and summing-node parasitic Cp (fF)
-     -
-     - 1201, 97
-     - 1359, 98
-     - 1052, 95
+   * - Sampling capacitance Cs (fF)
+     - 
+     - 1258
+     - 1417
+     - 1109
+   * - Summing-node parasitic Cp (fF)
+     - 
+     - 155
+     - 157
+     - 152
    * - Summing-node step as P1E opens, each side, at the input (mV)
      - ≤ 1.0
-     - 0.123
-     - 0.068
-     - 0.670
+     - 0.161
+     - 0.090
+     - 0.765
 
 4.3 Comparators
 ---------------
+
+The subadc bench finds each of the six thresholds by bisection to 1 mV in
+the stage timing, with the MDAC as the input load. The offset bench finds
+the trip point of the +375 mV comparator against its own taps. The
+subadc_dynamic bench runs at ss_cold alone.
 
 .. list-table::
    :header-rows: 1
@@ -225,19 +263,37 @@ them and the residue stays within ±VREF, but the cause is not found yet.
      - tt
      - ss_cold
      - ff_hot
+   * - Worst threshold against its place, no mismatch (mV)
+     - ≤ 10
+     - 4.8
+     - 4.2
+     - 5.3
    * - Trip point of the +375 mV comparator against its taps, no mismatch (mV)
      - ±10
-     - +2.0
-     - -1.8
+     - -0.1
      - +1.3
-   * - Offset sigma, 40 mismatch samples (mV)
-     - ≤ 12
-     - 7.6
-     -
+     - -0.5
+   * - Code errors on samples alternating between ±0.55 V
+     - 0
+     - 
+     - 0
+     - 
+   * - Previous sample left on the gates (mV)
+     - 
+     - 
+     - 0.0005
+     - 
+   * - Sampled input against the MDAC, 1.25 MHz full-scale sine (mV)
+     - ≤ 20
+     - 
+     - 2.09
      -
 
 4.4 Power-down and wake-up
 --------------------------
+
+The wake bench holds power-down for eight periods with the phases running,
+then releases it 2 ns after a PH1 rise.
 
 .. list-table::
    :header-rows: 1
@@ -250,9 +306,9 @@ them and the residue stays within ±VREF, but the cause is not found yet.
      - ff_hot
    * - Power-down current, VDD and references, phases running (µA)
      - ≤ 2 at ff_hot
-     - 0.107
-     - 0.169
-     - 0.714
+     - 0.128
+     - 0.130
+     - 0.705
    * - Wake-up, release to a residue within 0.6 mV (µs)
      - ≤ 4
      - 3.59
@@ -260,6 +316,49 @@ them and the residue stays within ±VREF, but the cause is not found yet.
      - 3.59
    * - Bias settled after release (µs)
      - ≤ 1.5
-     - 0.243
-     - 0.252
-     - 0.236
+     - 0.416
+     - 0.439
+     - 0.395
+
+The offset sigma of the comparators is 6.3 mV over 40 mismatch samples of
+the +375 mV comparator at tt (limit 12 mV).
+
+5. Drawn core
+=============
+
+The multiplying DAC core is drawn by one Magic Tcl script a block from the
+kit's device generators (layout/). Each block has its own sign-off
+configuration with DRC in the kit's KLayout deck and in Magic's full rules,
+LVS against its netlist, and one row on the block alone. The figures below
+are from the same CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 16 40 26
+
+   * - Block
+     - Size (µm)
+     - Arrangement
+     - Row on the block alone, worst corner
+   * - vs_mdac_array
+     - 287 × 189
+     - Eight 300 fF units in common centroid (P1 N2 N3 P4 over N4 P3 P2
+       N1) inside a ring of 16 dummy units, summing nodes on metal5 routed
+       alike, switches and drivers centred below
+     - Summing-node parasitic 85.3 fF at ss_cold (≤ 150 fF)
+   * - vs_ota
+     - 85 × 131
+     - Input pair AABBBBAA with end dummies, mirrors built of unit fingers
+       and interdigitated, cascodes ABBA
+     - DC gain at zero output 79.2 dB at ss_cold (≥ 70 dB)
+   * - vs_cmfb
+     - 80 × 47
+     - CCP CRP CRN CCN in one row, mirrored about the centre line
+     - Mismatch of the two CC 0.018 % at ff_hot (≤ 0.5 %)
+
+.. image:: vs_mdac_array_layout.png
+.. image:: vs_ota_layout.png
+.. image:: vs_cmfb_layout.png
+
+The pictures are made by layout/plot_layout.py from the GDS that `make
+layout` writes.

@@ -236,14 +236,22 @@ VREF at the bench sources, while the stage's own ladder current through the
 stage and wake benches now take VREF at the stage pins, which is what the
 DAC subtracts, and the error fell to 0.16 mV.
 
-4.4 Stage run over its CPU budget
----------------------------------
+4.4 Stage run over its CPU budget (open)
+----------------------------------------
 
-At reltol 1e-4 with 0.5 ns steps one stage run at tt took 35 CPU-minutes.
-Steps of up to 10 ns in the quiet parts of each phase, the tolerances of 4.1,
-one set of track and tap controls shared by the six comparators instead of
-one in each, and single-strength kit gates where the load allows brought it
-down, as the README records.
+At reltol 1e-4 with 0.5 ns steps one stage run at tt took 35 CPU-minutes,
+against a budget of 8. Steps of up to 10 ns in the quiet parts of each phase,
+the tolerances of 4.1, one set of track and tap controls shared by the six
+comparators instead of one in each, single-strength kit gates where the load
+allows, and a stage that starts in power-down one period before the first
+counted edge brought it to 9.5 CPU-minutes with the core extracted (the
+extracted array alone costs about 15 %). Three settings that met the budget
+were rejected at tt because they moved the residue error: the default trtol
+(5 CPU-minutes, 0.84 mV against 0.20 mV at reltol 1e-4), trtol 2 (7.3 minutes,
+0.35 mV) and the default trtol with chgtol 1e-15 (7.3 minutes, 0.51 mV). Over 12 periods
+two thirds of the time points fall in the 10 ns around the P1E fall and in
+the 5 ns around each PH2 edge, where six comparators, their latches, the
+decode and the DAC switch at once.
 
 4.5 Control vectors named like nodes
 ------------------------------------
@@ -346,7 +354,11 @@ beside the XN riser for 100 µm, the outer bottom-plate lines sat 1.8 µm from
 the next column's top plates, and metal4 bottom-plate lines crossed under
 the metal5 summing lines unevenly. The trunks now run over the dummy
 columns, every gap has a VSS shield, and the bottom-plate lines are metal3.
-The ratio error is 0.075 % at tt (array bench, extracted).
+The ratio error is 0.075 % at tt (array bench, extracted). The plan's residue
+budget has no line of its own for the capacitor ratio, and 0.075 % can take up
+to 0.13 mV at the input against the 0.08 mV margin by estimate. The residue
+error row itself holds, at 0.37 mV worst with the core extracted, so no
+further layout pass was made.
 
 6.5 Dummies that LVS kept
 -------------------------

@@ -10,8 +10,9 @@ valor-stage design review
 1. Plan review
 ==============
 
-Figures are from schematic simulations in the signoff run of the
-continuous-integration script, unless a row says otherwise.
+Figures are from the signoff run named in the README's results, with
+vs_mdac_array, vs_ota and vs_cmfb extracted and the other blocks on the
+schematic, unless a row says otherwise.
 
 The stage architecture ("valor-stage architecture", all sections) was
 reviewed against the stage requirements before any circuit work. Each finding
@@ -36,46 +37,47 @@ means that no run covers the finding so far.
      - PD is synchronised, PD_SYNC gates every phase in vs_clocks and the
        counter is clock-gated, so only the two synchroniser flops toggle.
      - wake bench, pd_current_ua with all three phases running at 2.5 MHz:
-       0.71 µA at ff_hot (schematic)
+       0.71 µA at ff_hot
    * - DR2
      - high
      - Four-input StrongARM at ss_cold with the input common mode at 0.85 V:
        the +375 mV threshold moves by up to 94 mV.
      - Each comparator samples the input on two 100 fF capacitors at the P1E
        fall, so a two-input StrongARM sees one common mode.
-     - offset bench without mismatch, run once outside CI at input common
-       modes 0.85 V and 0.95 V: -3.3 and -0.3 mV at ss_cold, +1.8 and +1.3 mV
-       at ff_hot (schematic)
+     - offset bench without mismatch, run once outside CI on the first cut
+       at input common modes 0.85 V and 0.95 V: -3.3 and -0.3 mV at ss_cold,
+       +1.8 and +1.3 mV at ff_hot (schematic); not rerun on the present
+       comparator
    * - DR3
      - high
      - The OTA is open loop during PH1, so any offset drives it to a rail and
        PH2 starts with a 1.8 V step.
      - OTA outputs shorted to VCM while P1 or OTARST is high (RST).
-     - stage bench, ph2_start_mv at every corner: 50 to 116 mV (schematic),
-       far from a rail. The OTA, driven by the charge that the
-       opening input switches leave on the summing nodes, pulls its outputs
-       apart against reset switches of about 2 kΩ.
+     - stage bench, ph2_start_mv at every corner: 28 to 72 mV, far from a
+       rail. The OTA, driven by the charge that the opening input switches
+       leave on the summing nodes, pulls its outputs apart against reset
+       switches of about 2 kΩ.
    * - DR4
      - high
      - Settling at ff_hot: gm falls by about 0.7 at 85 C and the response
        rings at 60° phase margin.
      - GBW of at least 45 MHz at 85 C, phase margin designed for 65°.
-     - loop bench: GBW 70.0 MHz and phase margin 86° at ff_hot (schematic);
-       stage bench at ff_hot
+     - loop bench: GBW 71.3 MHz and phase margin 83.4° at ff_hot; stage bench
+       at ff_hot
    * - DR5
      - medium
      - 68 dB of OTA gain leaves 0.26 mV at full scale against a 0.25 mV share.
      - Gain of at least 70 dB over ±0.3 V a side at every corner.
-     - loop bench, DC gain at ±0.6 V differential output: 72.7 dB at tt,
-       71.2 dB at ff_hot (schematic)
+     - loop bench, DC gain at ±0.6 V differential output: 77.6 dB at tt,
+       77.3 dB at ff_hot, and the crossing rows of FC6
    * - DR6
      - medium
      - Noise at ff_hot with low MIM: 147 µV against 150 µV, over the limit if
        the summing-node parasitic exceeds 160 fF.
      - OTA share held to 75 µV; kT/C taken from the Cs and Cp of the netlist
        at the corner.
-     - noise bench at ff_hot: 124 µV with Cs = 1052 fF and Cp = 95 fF
-       (schematic, estimate from .noise plus kT/C)
+     - noise bench at ff_hot: 124 µV with Cs = 1109 fF and Cp = 152 fF
+       (estimate from .noise plus kT/C)
    * - DR7
      - medium
      - Outer comparators of a four-input StrongARM have unequal pair gm, so
@@ -83,14 +85,16 @@ means that no run covers the finding so far.
      - Two-input StrongARM after the switched-capacitor input, input pair
        W·L of at least 1 µm².
      - offset bench, 40 mismatch samples of the +375 mV comparator: sigma
-       7.6 mV at tt (schematic)
+       6.3 mV at tt (schematic)
    * - DR8
      - low
      - The MDAC tracks with τ up to 5 ns while the comparators saw the pins
        directly: 23.6 mV of skew at a full-scale 1.25 MHz input.
      - Comparators sample at the P1E fall like the MDAC; LVT transmission
        gates and an LVT top-plate switch give τ of about 1.5 ns at ss_cold.
-     - not yet run (the model run of a 1.25 MHz sine needs the model)
+     - subadc_dynamic bench on transistors at ss_cold (FC3): 2.1 mV between
+       the sampled inputs of the sub-ADC and the MDAC. The model run with
+       moved thresholds is not built yet.
    * - DR9
      - low
      - Power-up with PD low leaves the sequencer flops in arbitrary states,
@@ -105,8 +109,8 @@ means that no run covers the finding so far.
        while one run stays under about 12 CPU-minutes.
      - Stage run held under 8 CPU-minutes with 32 levels; circuit faults
        aimed at short benches.
-     - README: 35 CPU-minutes for one stage run at tt (reltol 1e-4) and
-       48 minutes of CI wall time, both over budget and listed as open
+     - README: 9.5 CPU-minutes for one stage run at tt, over budget and
+       listed as open; 1170 s of CI wall time and 125 CPU-minutes
 
 2. Second review
 ================
@@ -142,7 +146,7 @@ on the design as built.
        input-side plates move from the input to the taps, so the trip point
        is VTAP for any Cp.
      - offset bench, project row comparator_threshold: trip point against the
-       taps without mismatch, +2.0 mV at tt (schematic)
+       taps without mismatch, -0.1 mV at tt (schematic)
    * - R2-3
      - medium
      - A power-down current taken from VDD alone misses a ladder or OTA path
@@ -179,7 +183,7 @@ vs_cmfb extracted and the rest on the schematic.
        slowest mode decays before the strobe, STRB on the P1 fall 5 ns after
        P1E at every corner, and a sharp strobe edge from a buf_8.
      - subadc bench, project row subadc_threshold (worst of six thresholds,
-       found to 1 mV by bisection, at most 10 mV) at every corner: FIG_SUBADC
+       found to 1 mV by bisection, at most 10 mV) at every corner: 4.8, 4.2 and 5.3 mV at tt, ss_cold and ff_hot
    * - FC2
      - high
      - The gate-side reset switches measure 1.9 MΩ at ss_cold, so a
@@ -189,7 +193,7 @@ vs_cmfb extracted and the rest on the schematic.
        reset.
      - subadc_dynamic bench at ss_cold, samples alternating between +0.55
        and -0.55 V: project row alternating_codes (no code error), and the
-       gate memory printed (FIG_MEMORY)
+       gate memory printed (0.0005 mV)
    * - FC3
      - high
      - Standard-Vt track and tap gates of about 300 kΩ at ss_cold lag a
@@ -198,7 +202,7 @@ vs_cmfb extracted and the rest on the schematic.
      - subadc_dynamic bench at ss_cold, project row tracking_lag: the
        difference between the sampled input of the middle comparator and of
        the MDAC at the zero crossings of a full-scale 1.25 MHz sine, at most
-       20 mV (FIG_LAG)
+       20 mV (2.1 mV)
    * - FC4
      - medium
      - The ladder's top cut switch drops 10.4 mV at ss_cold, so the ±375 mV
@@ -215,14 +219,14 @@ vs_cmfb extracted and the rest on the schematic.
        input beyond the sagged VREF to carry the residue beyond VREF by four
        times its excess. A forced-code MDAC bench puts the residue at ±0.6 V.
      - stage bench at every corner; mdac bench, project row
-       residue_error_full_swing (at most 0.6 mV): FIG_FULLSWING
+       residue_error_full_swing (at most 0.6 mV): 0.16, 0.16 and 0.19 mV at tt, ss_cold and ff_hot
    * - FC6
      - high
      - OTA gain at ±0.6 V output of 60.9 dB at ss, 85 °C, 1.71 V.
      - Unit-built sources and sinks with saturation voltages of 0.2 V or
        less, a higher PC and 30 µA cascode branches.
      - loop bench, project rows ota_gain_swing_hot and ota_gain_swing_cold at
-       85 °C and -20 °C, 1.71 V, at every corner's process: FIG_SWING
+       85 °C and -20 °C, 1.71 V, at every corner's process: 72.3 dB worst at 85 °C (ss) and 76.4 dB at -20 °C (ff)
    * - FC7
      - high
      - One stage run took 35 CPU-minutes and CI 48 minutes on 8 cores, so a
@@ -239,17 +243,17 @@ vs_cmfb extracted and the rest on the schematic.
      - Mirrors built from copies of their reference unit, which the width
        dependence of the models had put 15 % off.
      - loop bench vocm_v and stage bench output_cm_mv at every corner:
-       FIG_CM
+       904 to 906 mV in the loop bench, and 4.5, 6.2 and 2.6 mV from VCM at the end of PH2 in the stage bench at tt, ss_cold and ff_hot
 
 4. Crossings
 ============
 
-The short benches were run once outside CI at the two crossings that the
-specification's ranges allow, with `signoff sim` on the ss_cold corner at
-85 °C (ss, 1.71 V, high passives) and on the ff_hot corner at -20 °C and
-1.71 V (ff, low passives). The figures below are from the schematic. The
-stage and wake benches, which take over 15 CPU-minutes each, were not run at
-the crossings.
+Every bench of the stage was run once outside CI at the two crossings that
+the specification's ranges allow, with `make -k -j crossings` on the circuits
+of commit 29cfd42: `signoff sim` on the ss_cold corner at 85 °C (ss, 1.71 V, high
+passives) and on the ff_hot corner at -20 °C and 1.71 V (ff, low passives),
+without mismatch. The figures below are with vs_mdac_array, vs_ota and
+vs_cmfb extracted and the other blocks on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -259,42 +263,61 @@ the crossings.
      - Target
      - ss, 85 °C, 1.71 V
      - ff, -20 °C, 1.71 V
-   * - Phase margin (°)
-     - ≥ 60
-     - 89.5
-     - 86.5
-   * - CMFB phase margin (°)
-     - ≥ 45
-     - 88.7
-     - 85.8
-   * - GBW (MHz)
-     - ≥ 45
-     - 58.4
-     - 84.0
-   * - OTA gain at ±0.6 V differential output (dB)
-     - ≥ 70
-     - 60.9 (missed)
-     - 71.4
-   * - Noise, estimate (µV)
-     - ≤ 150
-     - 111
-     - 104
-   * - Bias settling (µs)
-     - ≤ 1.5
-     - 0.25
-     - 0.25
-   * - Pedestal, each side (mV)
-     - ≤ 1.0
-     - 0.028
-     - 0.039
-   * - +375 mV trip point against taps (mV)
+   * - Code errors over 32 conversions (stage)
+     - 0
+     - 0
+     - 0
+   * - Residue error referred to input (mV, stage)
+     - ≤ 0.6
+     - 0.174
+     - 0.277
+   * - Output common mode against VCM (mV, stage)
+     -
+     - 6.9
+     - 2.5
+   * - Residue error at ±0.6 V output, codes forced (mV, mdac)
+     - ≤ 0.6
+     - 0.177
+     - 0.169
+   * - Wake-up (µs) and power-down current (µA), wake
+     - ≤ 4, ≤ 2
+     - 3.59, 0.10
+     - 3.59, 0.07
+   * - Worst sub-ADC threshold against its place (mV, subadc)
+     - ≤ 10
+     - 4.3
+     - 5.1
+   * - +375 mV trip point against its taps (mV, offset)
      - ±10
-     - -3.6
-     - +0.6
+     - +0.7
+     - -0.5
+   * - Phase margin and CMFB phase margin (°, loop)
+     - ≥ 60, ≥ 45
+     - 86.7, 86.1
+     - 83.5, 83.8
+   * - GBW (MHz, loop)
+     - ≥ 45
+     - 58.3
+     - 84.2
+   * - OTA gain at ±0.6 V differential output (dB, loop)
+     - ≥ 70
+     - 72.3
+     - 76.4
+   * - Noise, estimate (µV, noise)
+     - ≤ 150
+     - 112
+     - 103
+   * - Bias settling (µs, bias)
+     - ≤ 1.5
+     - 0.42
+     - 0.42
+   * - Pedestal, each side (mV, pedestal)
+     - ≤ 1.0
+     - 0.034
+     - 0.063
 
-At ss, 85 °C and 1.71 V the OTA gain at full-scale output falls to 60.9 dB,
-against 74.1 dB at zero output, so a device of the output branch leaves
-saturation at full swing. Which one was not checked yet. The loop gain there is 48.5 dB, which would leave about 0.57 mV
-of residue error at the input against the 0.6 mV limit. The stage bench was
-not run at this crossing, so that figure is an estimate. The case stands in
-the pending list.
+The first run of the MDAC full-swing bench at the hot crossing read 4.7 mV,
+because the bench then started with PD low and left the CMFB without its
+preset charge. The bench now starts in power-down like the stage, and the
+figure above is from that version, run once more at both crossings. The OTA
+gain rows at both crossings also run in CI at every corner's process.

@@ -2,7 +2,7 @@
 
 valor-stage is a hard-macro first stage for a 10-bit pipelined ADC on SKY130 at 1.8 V. It samples a 1.2 Vpp differential input at 2.5 MS/s, resolves a seven-level code with six comparators, and drives the residue, amplified by 4, into the next stage. It has an asynchronous power-down pin and a wake-up sequencer that raises READY eight PH1 edges after release. It serves the shared converter of a 16-electrode impedance-tomography patch.
 
-Every analog block is a hand-written SPICE subcircuit on the kit's devices, the wake-up sequencer is SystemVerilog synthesised to sky130_fd_sc_hd, and the benches are plain ngspice decks.
+Every analog block is a hand-written SPICE subcircuit on the kit's devices, the wake-up sequencer is SystemVerilog synthesised to sky130_fd_sc_hd, and the benches are plain ngspice decks. The core of the multiplying DAC (vs_mdac_array, vs_ota and vs_cmfb) is drawn by Magic Tcl scripts from the kit's device generators and simulated from its extracted netlists.
 
 ```
             PH1 PH1E PH2          PD
@@ -11,73 +11,96 @@ Every analog block is a hand-written SPICE subcircuit on the kit's devices, the 
           +------------+    +------------+
           | vs_clocks  |<---|   vs_seq   |---> READY
           +------------+    +------------+
-           P1 P1E P2 RST CS STRB   PD_SYNC, OTARST
-              |          |                        +---------+
-VINP  ------+-|----------|--------------------+   | vs_bias |<-- IBIAS
-VINN  ----+-|-|----------|------------------+ |   +---------+
-          | | v          v                  | |        | NREF NB NC PB PC
-          | | +-----------------------+     v v        v
-          | +>| vs_subadc             |   +----------------------------+
-          +-->|  vs_ladder (VREFP,    |   | vs_mdac                    |
-              |   VREFN, 16 segments) |   |  vs_mdac_array 2 x 4 units |---> RESP
-              |  6 x vs_comparator    |   |  vs_ota  folded cascode    |---> RESN
-              +-----------------------+   |  vs_cmfb switched-cap      |
-                  | C0..C5 (also out)     +----------------------------+
-                  v                             ^ UP/DN/MID x 3
-              +-----------+                     |
-              | vs_decode |---------------------+
-              +-----------+
+   P1 P1E P2 RST | P1EB TRK TAP STRB   PD_SYNC, OTARST
+              |  |                                +---------+
+VINP  ------+-|--|----------------------------+   | vs_bias |<-- IBIAS
+VINN  ----+-|-|--|--------------------------+ |   +---------+
+          | | |  v                          | |        | NREF NB NC PB PC
+          | | | +-----------------------+   v v        v
+          | +-|>| vs_subadc             |   +----------------------------+
+          +---|>|  vs_ladder (VREFP,    |   | vs_mdac          (drawn)   |
+              | |   VREFN, 4 kohm)      |   |  vs_mdac_array 2 x 4 units |---> RESP
+              | |  6 x vs_comparator    |   |  vs_ota  folded cascode    |---> RESN
+              | +-----------------------+   |  vs_cmfb switched-cap      |
+              |     | C0..C5 (also out)     +----------------------------+
+              |     v                             ^ UP/DN/MID x 3
+              |   +-----------+                   |
+              +-->| vs_decode |-------------------+
+                  +-----------+
 ```
 
 ## Results
 
-The table gives the figures of the specification's rows and the project's own rows. Every figure comes from a schematic simulation (junction areas and estimated wire loads, no extracted layout) in the `signoff run signoff/valor_stage.toml` of `.ci/run` on a clean clone of commit 6732cba. Later commits change only documents, the pending list, comments in two netlists, and one bench setting that declares the pedestal figure as printed in mV. The worst corner is taken over tt, ss_cold and ff_hot. The real-number model, the layout and the planted faults are not built yet, and their rows stand in `signoff/pending`.
+The table gives the figures of the specification's rows and the project's own rows. Every figure comes from the `signoff run signoff/valor_stage.toml` of `.ci/run` on a clean clone of commit 29cfd42, with vs_mdac_array, vs_ota and vs_cmfb simulated from their extracted layouts (capacitance only) and the other blocks from their schematics with junction areas and estimated wire loads. signoff labels these rows "met on the schematic", because the stage configuration is of kind models and holds blocks that are not drawn; its run folders show the three drawn blocks taken from Magic's extraction. Later commits change only documents, the pending list, and the Makefile targets stage, corners and wake, which now build the layouts first. The worst corner is taken over tt, ss_cold and ff_hot. The real-number model and two of the four planted faults are not built yet, and they stand in `signoff/pending`.
 
 | Row | Limit | tt | Worst (corner) | Bench |
 |---|---|---|---|---|
-| Code errors over 32 conversions | 0 | 0 | 0 (all) | stage |
-| Residue error referred to input | ≤ 0.6 mV | 0.159 mV | 0.201 mV (ff_hot) | stage |
-| Active power | ≤ 3 mW | 0.550 mW | (tt only) | stage |
+| Code errors over 32 conversions, staircase from -600 to +600 mV | 0 | 0 | 0 (all) | stage |
+| Residue error referred to input | ≤ 0.6 mV | 0.241 mV | 0.370 mV (ff_hot) | stage |
+| Active power | ≤ 3 mW | 0.761 mW | (tt only) | stage |
 | Wake-up time | ≤ 4 µs | 3.59 µs | 3.59 µs (all) | wake |
-| Power-down current | ≤ 2 µA at ff_hot | 0.107 µA | 0.714 µA (ff_hot) | wake |
-| Input-referred noise, estimate from .noise plus kT/C | ≤ 150 µV | 106 µV | 124 µV (ff_hot) | noise |
-| Comparator offset sigma, 40 mismatch samples | ≤ 12 mV | 7.6 mV | (tt only) | offset |
-| OTA phase margin, amplify phase | ≥ 60° | 87.0° | 86.0° (ff_hot) | loop |
-| CMFB phase margin | ≥ 45° | 86.7° | 86.2° (ff_hot) | loop |
-| Bias settling after power-down release | ≤ 1.5 µs | 0.243 µs | 0.252 µs (ss_cold) | bias |
+| Power-down current | ≤ 2 µA at ff_hot | 0.128 µA | 0.705 µA (ff_hot) | wake |
+| Input-referred noise, estimate from .noise plus kT/C | ≤ 150 µV | 107 µV | 124 µV (ff_hot) | noise |
+| Comparator offset sigma, 40 mismatch samples | ≤ 12 mV | 6.3 mV | (tt only) | offset |
+| OTA phase margin, amplify phase | ≥ 60° | 84.4° | 83.4° (ff_hot) | loop |
+| CMFB phase margin | ≥ 45° | 84.4° | 84.3° (ff_hot) | loop |
+| Bias settling after power-down release | ≤ 1.5 µs | 0.416 µs | 0.439 µs (ss_cold) | bias |
 | Sequencer bench failures, unknown outputs after reset | 0, 0 | 0, 0 | (one run) | sequencer |
 | Sequencer route violations | 0 | 0 | (one run) | sequencer_flow |
 | Sequencer setup and hold slack, slow and fast, 5 % derate | ≥ 0 ns | 316.0, 1.31, 318.5, 0.30 ns | (one run) | sequencer_flow |
-| Summing-node step as P1E opens, each side (project row) | ≤ 1.0 mV | 0.123 mV | 0.670 mV (ff_hot) | pedestal |
-| Comparator trip point against its taps, no mismatch (project row) | ±10 mV | +2.0 mV | -1.8 mV (ss_cold) | offset |
-| Residue error at 4 MS/s (stretch) | ≤ 0.6 mV | 0.159 mV | 0.198 mV (ff_hot) | stage |
+| Residue error at 4 MS/s (stretch) | ≤ 0.6 mV | 0.255 mV | 0.361 mV (ff_hot) | stage |
 | Model agreement | ≤ 0.3 mV | not built | | model |
 | SNDR at 10 bits (stretch) | ≥ 58 dB | not built | | model |
+| Summing-node step as P1E opens, each side (project row) | ≤ 1.0 mV | 0.161 mV | 0.765 mV (ff_hot) | pedestal |
+| Comparator trip point against its taps, no mismatch (project row) | ±10 mV | -0.1 mV | +1.3 mV (ss_cold) | offset |
+| Worst sub-ADC threshold against its place, no mismatch (project row) | ≤ 10 mV | 4.8 mV | 5.3 mV (ff_hot) | subadc |
+| Residue error at ±0.6 V output, codes forced (project row) | ≤ 0.6 mV | 0.163 mV | 0.191 mV (ff_hot) | mdac |
+| Code errors on samples alternating between ±0.55 V (project row) | 0 | | 0 (ss_cold only) | subadc_dynamic |
+| Sub-ADC against MDAC sampled input, 1.25 MHz full-scale sine (project row) | ≤ 20 mV | | 2.1 mV (ss_cold only) | subadc_dynamic |
+| OTA gain at ±0.6 V output, 85 °C and 1.71 V (project row) | ≥ 70 dB | 72.7 dB | 72.3 dB (ss) | loop |
+| OTA gain at ±0.6 V output, -20 °C and 1.71 V (project row) | ≥ 70 dB | 76.6 dB | 76.4 dB (ff) | loop |
+
+The planted fault of the array, its dummies driven by the switch gate itself, raised the pedestal above its limit and was caught in the same run.
+
+The crossings (ss at 85 °C and 1.71 V, ff at -20 °C and 1.71 V) were run once outside CI with `make -k -j crossings`. Their figures are in the design review, section 4, and every row holds there.
 
 ## Set-up and use
 
 Two commands do all the set-up:
 
-    make stage CORNER=tt      # builds the sequencer netlist, runs the stage bench at one corner
+    make stage CORNER=tt      # builds the sequencer netlist and the layouts, runs the stage bench at one corner
     make test                 # measurement tests, build from source, signoff run on every configuration
 
-`make wake` runs the wake-up bench and `make corners` the stage bench at every corner. `make layout`, `make extract`, `make model` and `make datasheet` are not built yet and fail with a message.
+`make wake` runs the wake-up bench, `make corners` the stage bench at every corner, and `make -k -j crossings` every bench at both crossings. `make layout` draws the three core blocks into build/layout, and `make extract` writes their extracted netlists into build/extracted. `make model` and `make datasheet` are not built yet and fail with a message. `$PYTHON_EXE layout/plot_layout.py GDS PNG` redraws a layout picture in doc/.
 
-The project needs these tools on the PATH, as the machine image provides them: `signoff` (the project's sign-off, whose last line SIGNOFF PASS is the only sign-off), ngspice 45, Yosys with read_slang, OpenROAD with the OpenROAD flow scripts in `$FLOW_HOME`, Icarus Verilog, and tclsh 8.6 with tcllib. The SKY130A kit must be in `$PDK_ROOT`. `.ci/run` installs make, tcl, tcllib and rsync from the distribution, checks for the rest, prints `signoff/pending` and calls `make test`.
+Each drawn block has a configuration of kind analog of its own (signoff/vs_mdac_array.toml, signoff/vs_ota.toml, signoff/vs_cmfb.toml), with DRC in the kit's KLayout deck and in Magic's full rules, LVS, extraction and one row on that block alone. Each passed in the same CI run:
+
+| Block | Area | Row on the block alone | Worst (corner) | DRC, LVS |
+|---|---|---|---|---|
+| vs_mdac_array | 287 × 189 µm | Summing-node parasitic ≤ 150 fF | 85.3 fF (ss_cold) | clean, match |
+| vs_ota | 85 × 131 µm | DC gain at zero output ≥ 70 dB | 79.2 dB (ss_cold) | clean, match |
+| vs_cmfb | 80 × 47 µm | Mismatch of the two CC ≤ 0.5 % | 0.018 % (ff_hot) | clean, match |
+
+The planted layout fault of the CMFB, one CC drawn 21.2 µm long, was caught by LVS.
+
+The project needs these tools on the PATH, as the machine image provides them: `signoff` (the project's sign-off, whose last line SIGNOFF PASS is the only sign-off), ngspice 45, Magic, netgen, KLayout, Yosys with read_slang, OpenROAD with the OpenROAD flow scripts in `$FLOW_HOME`, Icarus Verilog, and tclsh 8.6 with tcllib. The SKY130A kit must be in `$PDK_ROOT`, and `$PYTHON_EXE` must have the klayout module for the layout pictures. `.ci/run` installs make, tcl, tcllib and rsync from the distribution, checks for the rest, prints `signoff/pending` and calls `make test`.
 
 ## Run time
 
-The stage and wake benches run at reltol 1e-4, because at the default 1e-3 the comparators decided wrongly with 19 mV of overdrive. In the run of `.ci/run` on a clean clone of commit 6732cba (8 cores), one stage run at tt took 35 minutes of a single core at 2.5 MS/s and 30 minutes at 4 MS/s, against a budget of 8 CPU-minutes, and `.ci/run` took 2880 s of wall time, against an aim of 30 minutes. Both stand in `signoff/pending` as ci_time.
+The stage and wake benches run at reltol 1e-3 with trtol 1 and steps of up to 10 ns. In a one-time comparison at tt, on the schematic before the core was drawn, this gave the same 33 codes as reltol 1e-4 with 0.5 ns steps, and residue errors within 0.018 mV of it (design notes, 4.1).
+
+In the `.ci/run` on a clean clone of commit 29cfd42 (8 cores) the whole run took 1170 s of wall time and 125.1 CPU-minutes (user and system of every child, as `.ci/run` prints them), against an aim of 30 minutes and a budget of 150 CPU-minutes, so a machine with 2 cores needs at least 63 of its 120 minutes. One stage run at tt, rerun alone on the same machine with `signoff sim`, took 9.5 CPU-minutes against a budget of 8. That budget is missed and stands in `signoff/pending` as ci_time. The design notes (4.4) list the settings that were tried and why they were rejected.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | netlist/ | One subcircuit a file: leaf blocks and the wrappers vs_mdac, vs_subadc, vs_stage |
+| layout/ | Magic Tcl scripts of the drawn core, and the script of the layout pictures |
 | rtl/ | vs_seq.sv, the wake-up sequencer |
 | bench/ | ngspice decks of the benches, and the sequencer's Icarus testbenches |
 | meas/ | Tcl measurement scripts run after the stage and wake benches |
 | flow/ | Sequencer synthesis, CDL netlist and the stock OpenROAD flow |
-| signoff/ | The configuration, the locked limits and the pending list |
-| tests/ | tcltest files, with their cases |
-| doc/ | Datasheet, design review table and design notes |
+| signoff/ | The stage configuration, one configuration a drawn block, the locked limits and the pending list |
+| tests/ | tcltest files, with their cases and the planted faults |
+| doc/ | Datasheet, design review table, design notes and layout pictures |

@@ -31,34 +31,34 @@ VINN  ----+-|-|--|--------------------------+ |   +---------+
 
 ## Results
 
-The table gives the figures of the specification's rows and the project's own rows. Every figure comes from the `signoff run signoff/valor_stage.toml` of `.ci/run` on a clean clone of commit 29cfd42, with vs_mdac_array, vs_ota and vs_cmfb simulated from their extracted layouts (capacitance only) and the other blocks from their schematics with junction areas and estimated wire loads. signoff labels these rows "met on the schematic", because the stage configuration is of kind models and holds blocks that are not drawn; its run folders show the three drawn blocks taken from Magic's extraction. Later commits change only documents, the pending list, and the Makefile targets stage, corners and wake, which now build the layouts first. The worst corner is taken over tt, ss_cold and ff_hot. The real-number model and two of the four planted faults are not built yet, and they stand in `signoff/pending`.
+The table gives the figures of the specification's rows and the project's own rows. Every figure comes from the `signoff run signoff/valor_stage.toml` of `.ci/run` on a clean clone of commit 29cfd42, and the last column says which netlist each figure comes from. "Core extracted" means that vs_mdac_array, vs_ota and vs_cmfb were simulated from their extracted layouts (capacitance only) and the other blocks of the bench from their schematics with junction areas and estimated wire loads. "Schematic" means that the bench holds no drawn block. signoff labels these rows "met on the schematic", because the stage configuration is of kind models and holds blocks that are not drawn; its run folders show the three drawn blocks taken from Magic's extraction. Later commits change only documents, the pending list, and the Makefile targets stage, corners and wake, which now build the layouts first. The worst corner is taken over tt, ss_cold and ff_hot. The real-number model and two of the four planted faults are not built yet, and they stand in `signoff/pending`.
 
-| Row | Limit | tt | Worst (corner) | Bench |
-|---|---|---|---|---|
-| Code errors over 32 conversions, staircase from -600 to +600 mV | 0 | 0 | 0 (all) | stage |
-| Residue error referred to input | ≤ 0.6 mV | 0.241 mV | 0.370 mV (ff_hot) | stage |
-| Active power | ≤ 3 mW | 0.761 mW | (tt only) | stage |
-| Wake-up time | ≤ 4 µs | 3.59 µs | 3.59 µs (all) | wake |
-| Power-down current | ≤ 2 µA at ff_hot | 0.128 µA | 0.705 µA (ff_hot) | wake |
-| Input-referred noise, estimate from .noise plus kT/C | ≤ 150 µV | 107 µV | 124 µV (ff_hot) | noise |
-| Comparator offset sigma, 40 mismatch samples | ≤ 12 mV | 6.3 mV | (tt only) | offset |
-| OTA phase margin, amplify phase | ≥ 60° | 84.4° | 83.4° (ff_hot) | loop |
-| CMFB phase margin | ≥ 45° | 84.4° | 84.3° (ff_hot) | loop |
-| Bias settling after power-down release | ≤ 1.5 µs | 0.416 µs | 0.439 µs (ss_cold) | bias |
-| Sequencer bench failures, unknown outputs after reset | 0, 0 | 0, 0 | (one run) | sequencer |
-| Sequencer route violations | 0 | 0 | (one run) | sequencer_flow |
-| Sequencer setup and hold slack, slow and fast, 5 % derate | ≥ 0 ns | 316.0, 1.31, 318.5, 0.30 ns | (one run) | sequencer_flow |
-| Residue error at 4 MS/s (stretch) | ≤ 0.6 mV | 0.255 mV | 0.361 mV (ff_hot) | stage |
-| Model agreement | ≤ 0.3 mV | not built | | model |
-| SNDR at 10 bits (stretch) | ≥ 58 dB | not built | | model |
-| Summing-node step as P1E opens, each side (project row) | ≤ 1.0 mV | 0.161 mV | 0.765 mV (ff_hot) | pedestal |
-| Comparator trip point against its taps, no mismatch (project row) | ±10 mV | -0.1 mV | +1.3 mV (ss_cold) | offset |
-| Worst sub-ADC threshold against its place, no mismatch (project row) | ≤ 10 mV | 4.8 mV | 5.3 mV (ff_hot) | subadc |
-| Residue error at ±0.6 V output, codes forced (project row) | ≤ 0.6 mV | 0.163 mV | 0.191 mV (ff_hot) | mdac |
-| Code errors on samples alternating between ±0.55 V (project row) | 0 | | 0 (ss_cold only) | subadc_dynamic |
-| Sub-ADC against MDAC sampled input, 1.25 MHz full-scale sine (project row) | ≤ 20 mV | | 2.1 mV (ss_cold only) | subadc_dynamic |
-| OTA gain at ±0.6 V output, 85 °C and 1.71 V (project row) | ≥ 70 dB | 72.7 dB | 72.3 dB (ss) | loop |
-| OTA gain at ±0.6 V output, -20 °C and 1.71 V (project row) | ≥ 70 dB | 76.6 dB | 76.4 dB (ff) | loop |
+| Row | Limit | tt | Worst (corner) | Bench | Netlist |
+|---|---|---|---|---|---|
+| Code errors over 32 conversions, staircase from -600 to +600 mV | 0 | 0 | 0 (all) | stage | core extracted |
+| Residue error referred to input | ≤ 0.6 mV | 0.241 mV | 0.370 mV (ff_hot) | stage | core extracted |
+| Active power | ≤ 3 mW | 0.761 mW | (tt only) | stage | core extracted |
+| Wake-up time | ≤ 4 µs | 3.59 µs | 3.59 µs (all) | wake | core extracted |
+| Power-down current | ≤ 2 µA at ff_hot | 0.128 µA | 0.705 µA (ff_hot) | wake | core extracted |
+| Input-referred noise, estimate from .noise plus kT/C | ≤ 150 µV | 107 µV | 124 µV (ff_hot) | noise | core extracted |
+| Comparator offset sigma, 40 mismatch samples | ≤ 12 mV | 6.3 mV | (tt only) | offset | schematic |
+| OTA phase margin, amplify phase | ≥ 60° | 84.4° | 83.4° (ff_hot) | loop | core extracted |
+| CMFB phase margin | ≥ 45° | 84.4° | 84.3° (ff_hot) | loop | core extracted |
+| Bias settling after power-down release | ≤ 1.5 µs | 0.416 µs | 0.439 µs (ss_cold) | bias | core extracted |
+| Sequencer bench failures, unknown outputs after reset | 0, 0 | 0, 0 | (one run) | sequencer | RTL and gate netlist |
+| Sequencer route violations | 0 | 0 | (one run) | sequencer_flow | routed gate netlist |
+| Sequencer setup and hold slack, slow and fast, 5 % derate | ≥ 0 ns | 316.0, 1.31, 318.5, 0.30 ns | (one run) | sequencer_flow | routed gate netlist |
+| Residue error at 4 MS/s (stretch) | ≤ 0.6 mV | 0.255 mV | 0.361 mV (ff_hot) | stage | core extracted |
+| Model agreement | ≤ 0.3 mV | not built | | model |  |
+| SNDR at 10 bits (stretch) | ≥ 58 dB | not built | | model |  |
+| Summing-node step as P1E opens, each side (project row) | ≤ 1.0 mV | 0.161 mV | 0.765 mV (ff_hot) | pedestal | core extracted |
+| Comparator trip point against its taps, no mismatch (project row) | ±10 mV | -0.1 mV | +1.3 mV (ss_cold) | offset | schematic |
+| Worst sub-ADC threshold against its place, no mismatch (project row) | ≤ 10 mV | 4.8 mV | 5.3 mV (ff_hot) | subadc | core extracted |
+| Residue error at ±0.6 V output, codes forced (project row) | ≤ 0.6 mV | 0.163 mV | 0.191 mV (ff_hot) | mdac | core extracted |
+| Code errors on samples alternating between ±0.55 V (project row) | 0 | | 0 (ss_cold only) | subadc_dynamic | core extracted |
+| Sub-ADC against MDAC sampled input, 1.25 MHz full-scale sine (project row) | ≤ 20 mV | | 2.1 mV (ss_cold only) | subadc_dynamic | core extracted |
+| OTA gain at ±0.6 V output, 85 °C and 1.71 V (project row) | ≥ 70 dB | 72.7 dB | 72.3 dB (ss) | loop | core extracted |
+| OTA gain at ±0.6 V output, -20 °C and 1.71 V (project row) | ≥ 70 dB | 76.6 dB | 76.4 dB (ff) | loop | core extracted |
 
 The planted fault of the array, its dummies driven by the switch gate itself, raised the pedestal above its limit and was caught in the same run.
 

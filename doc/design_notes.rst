@@ -218,6 +218,14 @@ they agree with reltol 1e-4 and lie within 6 mV of their places. The sub-ADC
 and MDAC benches run with trtol 1 too. The offset and pedestal benches judge
 differences of a fraction of a millivolt and keep reltol 1e-4.
 
+The wake bench, compared once at tt on the same extracted core, gave the same
+wake-up time (3.593 µs) at both settings, but a power-down current of
+0.128 µA against 0.020 µA at reltol 1e-4. The current averages the spikes of
+the two clocked synchroniser flops, which the looser error control integrates
+about 0.1 µA high. The CI figure is therefore pessimistic. At ff_hot, where
+leakage of the bias generator gives 0.70 µA of the 0.71 µA, the error is
+small beside the 2 µA limit.
+
 4.2 Loose abstol on floating nodes
 ----------------------------------
 

@@ -87,7 +87,7 @@ The project needs these tools on the PATH, as the machine image provides them: `
 
 ## Run time
 
-The stage and wake benches run at reltol 1e-3 with trtol 1 and steps of up to 10 ns. In a one-time comparison at tt, on the schematic before the core was drawn, this gave the same 33 codes as reltol 1e-4 with 0.5 ns steps, and residue errors within 0.018 mV of it (design notes, 4.1).
+The stage and wake benches run at reltol 1e-3 with trtol 1 and steps of up to 10 ns. In a one-time comparison at tt, on the schematic before the core was drawn, this gave the same 33 codes as reltol 1e-4 with 0.5 ns steps, and residue errors within 0.018 mV of it. The wake bench, compared once at tt with the core extracted, gave the same wake-up time, but its power-down current reads about 0.1 µA high at these settings (0.128 against 0.020 µA), so the power-down figures in the table are pessimistic (design notes, 4.1).
 
 In the `.ci/run` on a clean clone of commit 29cfd42 (8 cores) the whole run took 1170 s of wall time and 125.1 CPU-minutes (user and system of every child, as `.ci/run` prints them), against an aim of 30 minutes and a budget of 150 CPU-minutes, so a machine with 2 cores needs at least 63 of its 120 minutes. One stage run at tt, rerun alone on the same machine with `signoff sim`, took 9.5 CPU-minutes against a budget of 8. That budget is missed and stands in `signoff/pending` as ci_time. The design notes (4.4) list the settings that were tried and why they were rejected.
 

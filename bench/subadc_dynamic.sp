@@ -96,6 +96,7 @@ set num_threads=1
 save v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(p1e) v(p2) v(vinp) v(vinn)
 + v(xsub.xc0.gp) v(xsub.xc0.gn) v(xsub.xc5.gp) v(xsub.xc5.gn)
 + v(xsub.xc2.ap) v(xsub.xc2.an) v(xmdac.xarray.bpp1) v(xmdac.xarray.bpn1)
++ v(xmdac.xarray.g1e)
 tran 0.2n $&tstop 0 10n
 let half = vhalf
 
@@ -143,14 +144,17 @@ echo "alternating_code_errors = $&code_errors"
 echo "gate_memory_mv = $&memory"
 
 * Sine: sampled input of the middle comparator against the MDAC bottom plates
+* Each is read at the fall of its own sampling gate, P1E for the comparator
+* and G1E, a driver later, for the MDAC, so the aperture skew counts too.
 let lag = 0
 let k = 6
 while k <= 9
   meas tran ts when v(p1e)=$&half fall=$&k
+  meas tran tm when v(xmdac.xarray.g1e)=$&half fall=$&k
   meas tran vsub find v(xsub.xc2.ap) at=$&ts
   meas tran vsubn find v(xsub.xc2.an) at=$&ts
-  meas tran vmd find v(xmdac.xarray.bpp1) at=$&ts
-  meas tran vmdn find v(xmdac.xarray.bpn1) at=$&ts
+  meas tran vmd find v(xmdac.xarray.bpp1) at=$&tm
+  meas tran vmdn find v(xmdac.xarray.bpn1) at=$&tm
   let skew = 1e3 * abs((vsub - vsubn) - (vmd - vmdn))
   if skew > lag
     let lag = skew

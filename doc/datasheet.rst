@@ -116,7 +116,7 @@ that PH1 gives the first valid residue.
 ==================
 
 Every figure below is from the signoff run of the continuous-integration
-script on a clean clone of commit 29cfd42, with vs_mdac_array, vs_ota and
+script on a clean clone of commit a4fa853, with vs_mdac_array, vs_ota and
 vs_cmfb simulated from their extracted layouts (capacitance only) and the
 other blocks from their schematics with junction areas and estimated wire
 loads. The real-number model is not built yet. The corners are tt (1.8 V,
@@ -286,7 +286,7 @@ subadc_dynamic bench runs at ss_cold alone.
    * - Sampled input against the MDAC, 1.25 MHz full-scale sine (mV)
      - ≤ 20
      - 
-     - 2.09
+     - 1.56
      -
 
 4.4 Power-down and wake-up

@@ -267,7 +267,10 @@ decode and the DAC switch at once.
 The first bisection benches stored their search window in vectors named lo,
 hi and tap. After each transient those names meant the bench nodes hi and
 tap, so the window never moved and every threshold came out at the edge of
-its window. The vectors now have names that no node has.
+its window. The vectors now have names that no node has. In the same benches
+a threshold of vdd/2 read nothing, because a .param is no vector in the
+control language, and != and a two-argument max are not control operators.
+The benches now take vhalf from a .csparam and compare with plain if blocks.
 
 4.6 Full-swing bench without a power-down start
 -----------------------------------------------
@@ -278,6 +281,14 @@ PD low, so the operating point left CMC floating with no preset charge on
 the CMFB capacitors, and four periods were too few for the loop to pull the
 common mode back. The stage has no power-on reset and must start in
 power-down, so the bench now does too, and reads 0.18 mV there.
+
+4.7 Tracking lag read at one edge
+---------------------------------
+
+The first subadc_dynamic bench read the comparator plates and the MDAC bottom
+plates both at the P1E fall. The MDAC samples when G1E falls, a driver stage
+later (0.49 ns at ss_cold with the array extracted), so the aperture skew
+between the two samplers was left out. Each is now read at its own edge.
 
 5. Sequencer
 ============

@@ -92,7 +92,7 @@ means that no run covers the finding so far.
        directly: 23.6 mV of skew at a full-scale 1.25 MHz input.
      - Comparators sample at the P1E fall like the MDAC; LVT transmission
        gates and an LVT top-plate switch give τ of about 1.5 ns at ss_cold.
-     - subadc_dynamic bench on transistors at ss_cold (FC3): 2.1 mV between
+     - subadc_dynamic bench on transistors at ss_cold (FC3): 1.6 mV between
        the sampled inputs of the sub-ADC and the MDAC. The model run with
        moved thresholds is not built yet.
    * - DR9
@@ -110,7 +110,7 @@ means that no run covers the finding so far.
      - Stage run held under 8 CPU-minutes with 32 levels; circuit faults
        aimed at short benches.
      - README: 9.5 CPU-minutes for one stage run at tt, over budget and
-       listed as open; 1170 s of CI wall time and 125 CPU-minutes
+       listed as open; 1150 s of CI wall time and 123 CPU-minutes
 
 2. Second review
 ================
@@ -202,7 +202,7 @@ vs_cmfb extracted and the rest on the schematic.
      - subadc_dynamic bench at ss_cold, project row tracking_lag: the
        difference between the sampled input of the middle comparator and of
        the MDAC at the zero crossings of a full-scale 1.25 MHz sine, at most
-       20 mV (2.1 mV)
+       20 mV (1.6 mV), each sampler read at its own gate edge
    * - FC4
      - medium
      - The ladder's top cut switch drops 10.4 mV at ss_cold, so the ±375 mV

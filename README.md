@@ -31,7 +31,7 @@ VINN  ----+-|-|--|--------------------------+ |   +---------+
 
 ## Results
 
-The table gives the figures of the specification's rows and the project's own rows. Every figure comes from the `signoff run signoff/valor_stage.toml` of `.ci/run` on a clean clone of commit 29cfd42, and the last column says which netlist each figure comes from. "Core extracted" means that vs_mdac_array, vs_ota and vs_cmfb were simulated from their extracted layouts (capacitance only) and the other blocks of the bench from their schematics with junction areas and estimated wire loads. "Schematic" means that the bench holds no drawn block. signoff labels these rows "met on the schematic", because the stage configuration is of kind models and holds blocks that are not drawn; its run folders show the three drawn blocks taken from Magic's extraction. Later commits change only documents, the pending list, and the Makefile targets stage, corners and wake, which now build the layouts first. The worst corner is taken over tt, ss_cold and ff_hot. The real-number model and two of the four planted faults are not built yet, and they stand in `signoff/pending`.
+The table gives the figures of the specification's rows and the project's own rows. Every figure comes from the `signoff run signoff/valor_stage.toml` of `.ci/run` on a clean clone of commit a4fa853, and the last column says which netlist each figure comes from. "Core extracted" means that vs_mdac_array, vs_ota and vs_cmfb were simulated from their extracted layouts (capacitance only) and the other blocks of the bench from their schematics with junction areas and estimated wire loads. "Schematic" means that the bench holds no drawn block. signoff labels these rows "met on the schematic", because the stage configuration is of kind models and holds blocks that are not drawn; its run folders show the three drawn blocks taken from Magic's extraction. Later commits change only documents. The worst corner is taken over tt, ss_cold and ff_hot. The real-number model and two of the four planted faults are not built yet, and they stand in `signoff/pending`.
 
 | Row | Limit | tt | Worst (corner) | Bench | Netlist |
 |---|---|---|---|---|---|
@@ -56,7 +56,7 @@ The table gives the figures of the specification's rows and the project's own ro
 | Worst sub-ADC threshold against its place, no mismatch (project row) | ≤ 10 mV | 4.8 mV | 5.3 mV (ff_hot) | subadc | core extracted |
 | Residue error at ±0.6 V output, codes forced (project row) | ≤ 0.6 mV | 0.163 mV | 0.191 mV (ff_hot) | mdac | core extracted |
 | Code errors on samples alternating between ±0.55 V (project row) | 0 | | 0 (ss_cold only) | subadc_dynamic | core extracted |
-| Sub-ADC against MDAC sampled input, 1.25 MHz full-scale sine (project row) | ≤ 20 mV | | 2.1 mV (ss_cold only) | subadc_dynamic | core extracted |
+| Sub-ADC against MDAC sampled input, 1.25 MHz full-scale sine (project row) | ≤ 20 mV | | 1.6 mV (ss_cold only) | subadc_dynamic | core extracted |
 | OTA gain at ±0.6 V output, 85 °C and 1.71 V (project row) | ≥ 70 dB | 72.7 dB | 72.3 dB (ss) | loop | core extracted |
 | OTA gain at ±0.6 V output, -20 °C and 1.71 V (project row) | ≥ 70 dB | 76.6 dB | 76.4 dB (ff) | loop | core extracted |
 
@@ -89,7 +89,7 @@ The project needs these tools on the PATH, as the machine image provides them: `
 
 The stage and wake benches run at reltol 1e-3 with trtol 1 and steps of up to 10 ns. In a one-time comparison at tt, on the schematic before the core was drawn, this gave the same 33 codes as reltol 1e-4 with 0.5 ns steps, and residue errors within 0.018 mV of it. The wake bench, compared once at tt with the core extracted, gave the same wake-up time, but its power-down current reads about 0.1 µA high at these settings (0.128 against 0.020 µA), so the power-down figures in the table are pessimistic (design notes, 4.1).
 
-In the `.ci/run` on a clean clone of commit 29cfd42 (8 cores) the whole run took 1170 s of wall time and 125.1 CPU-minutes (user and system of every child, as `.ci/run` prints them), against an aim of 30 minutes and a budget of 150 CPU-minutes, so a machine with 2 cores needs at least 63 of its 120 minutes. One stage run at tt, rerun alone on the same machine with `signoff sim`, took 9.5 CPU-minutes against a budget of 8. That budget is missed and stands in `signoff/pending` as ci_time. The design notes (4.4) list the settings that were tried and why they were rejected.
+In the `.ci/run` on a clean clone of commit a4fa853 (8 cores) the whole run took 1150 s of wall time and 122.9 CPU-minutes (user and system of every child, as `.ci/run` prints them), against an aim of 30 minutes and a budget of 150 CPU-minutes, so a machine with 2 cores needs at least 62 of its 120 minutes. One stage run at tt, rerun alone on the same machine with `signoff sim` on commit 29cfd42, whose stage bench and circuits are those of a4fa853, took 9.5 CPU-minutes against a budget of 8. That budget is missed and stands in `signoff/pending` as ci_time. The design notes (4.4) list the settings that were tried and why they were rejected.
 
 ## Files
 

@@ -1,0 +1,193 @@
+//------------------------------------------------------------------------------
+// model_tb.sv  Staircase and sine runs of the stage model
+//------------------------------------------------------------------------------
+`timescale 1ns / 1ps
+
+module model_tb;
+
+    // Stimulus
+    // STAIRCASE writes a waveform table in the stage bench's columns. SINE
+    // writes one record a conversion.
+    parameter string MODE     = "STAIRCASE";
+    parameter string OUTPUT   = "model.txt";
+    parameter real   FS_MHZ   = 2.5;
+    parameter int    NWAKE    = 8;
+    parameter int    LEVELS   = 16;
+    parameter real   V_LOW    = -0.6;
+    parameter real   V_HIGH   = 0.6;
+    parameter int    SAMPLES  = 1024;
+    parameter int    CYCLES   = 251;
+    parameter real   AMPLITUDE = 0.59;
+
+    localparam real PERIOD = 1.0e3 / FS_MHZ;
+    localparam real T0     = 2.0;
+    localparam real TEDGE  = 0.5;
+    localparam real TNOV   = 5.0;
+    localparam real VICM   = 0.9;
+    localparam real VDD    = 1.8;
+    localparam real STEP   = 0.5;
+    localparam real PI     = 3.14159265358979;
+
+    real  vinp;
+    real  vinn;
+    real  vrefp = 1.2;
+    real  vrefn = 0.6;
+    real  vcm   = 0.9;
+    real  ibias = 10.0e-6;
+    real  vdd   = VDD;
+    real  vss   = 0.0;
+    logic pd    = 1'b1;
+    logic ph1   = 1'b0;
+    logic ph1e  = 1'b0;
+    logic ph2   = 1'b0;
+    real  resp;
+    real  resn;
+    logic c0, c1, c2, c3, c4, c5;
+    logic ready;
+
+    vs_stage_model #(
+`ifdef MODEL_PARAMS
+        `include `MODEL_PARAMS
+`endif
+    ) dut (
+        .VINP  (vinp),  .VINN  (vinn),  .VREFP (vrefp), .VREFN (vrefn),
+        .VCM   (vcm),   .IBIAS (ibias), .PD    (pd),    .PH1   (ph1),
+        .PH1E  (ph1e),  .PH2   (ph2),   .RESP  (resp),  .RESN  (resn),
+        .C0    (c0),    .C1    (c1),    .C2    (c2),    .C3    (c3),
+        .C4    (c4),    .C5    (c5),    .READY (ready), .VDD   (vdd),
+        .VSS   (vss)
+    );
+
+    //--------------------------------------------------------------------------
+    // Phases and power-down
+    //--------------------------------------------------------------------------
+    // Edges are placed where the bench's kit inverters cross half supply,
+    // half an edge after each source starts to move.
+    initial begin
+        #(T0 + TEDGE / 2);
+        forever begin
+            ph1 = 1'b1;
+            ph1e = 1'b1;
+            #(PERIOD / 2 - 2 * TNOV);
+            ph1e = 1'b0;
+            #(TNOV);
+            ph1 = 1'b0;
+            #(TNOV);
+            ph2 = 1'b1;
+            #(PERIOD / 2 - TNOV);
+            ph2 = 1'b0;
+            #(TNOV);
+        end
+    end
+
+    initial begin
+        #(T0 + 2.0 + TEDGE / 2);
+        pd = 1'b0;
+    end
+
+    //--------------------------------------------------------------------------
+    // Input
+    //--------------------------------------------------------------------------
+    function automatic real level(input int j);
+        return V_LOW + (V_HIGH - V_LOW) * j / (LEVELS - 1);
+    endfunction
+
+    function automatic real staircase(input real t);
+        real v;
+        real t_step;
+        v = level(0);
+        for (int j = 1; j < LEVELS; j++) begin
+            t_step = T0 + (NWAKE + j - 0.25) * PERIOD;
+            if (t >= t_step + TEDGE)
+                v = level(j);
+            else if (t > t_step)
+                v = level(j - 1) + (level(j) - level(j - 1)) * (t - t_step) / TEDGE;
+        end
+        return v;
+    endfunction
+
+    function automatic real sine(input real t);
+        return AMPLITUDE * $sin(2.0 * PI * CYCLES / SAMPLES * t / PERIOD);
+    endfunction
+
+    function automatic real input_at(input real t);
+        return MODE == "SINE" ? sine(t) : staircase(t);
+    endfunction
+
+    // Updates every STEP ns. The tracks take the input as linear between
+    // updates, which the staircase's edges fall on exactly.
+    initial begin
+        forever begin
+            vinp = VICM + input_at($realtime) / 2;
+            vinn = VICM - input_at($realtime) / 2;
+            #(STEP);
+        end
+    end
+
+    //--------------------------------------------------------------------------
+    // Records
+    //--------------------------------------------------------------------------
+    int  file;
+    int  conversions = 0;
+    real t_sample;
+    real v_sample;
+    real t_stop;
+
+    function automatic real level_of(input logic bit_value);
+        return bit_value ? VDD : 0.0;
+    endfunction
+
+    initial begin
+        file = $fopen(OUTPUT, "w");
+        if (file == 0) begin
+            $display("error: cannot open %s", OUTPUT);
+            $finish;
+        end
+        if (MODE == "SINE") begin
+            $fdisplay(file, "sample time vin code res vref");
+            t_stop = T0 + (NWAKE + SAMPLES + 1) * PERIOD;
+        end else begin
+            $fdisplay(file, "time vin res cm vref c0 c1 c2 c3 c4 c5 ph1e ph2 ready vdd");
+            t_stop = T0 + (NWAKE + LEVELS + 1) * PERIOD;
+        end
+    end
+
+    // Waveform table
+    initial begin
+        if (MODE != "SINE") begin
+            #(0.1);
+            while ($realtime < t_stop) begin
+                $fdisplay(file, "%.4e %.7e %.7e %.7e %.7e %.3f %.3f %.3f %.3f %.3f %.3f %.3f %.3f %.3f %.3f",
+                          $realtime * 1.0e-9, vinp - vinn, resp - resn,
+                          (resp + resn) / 2 - vcm, vrefp - vrefn,
+                          level_of(c0), level_of(c1), level_of(c2), level_of(c3),
+                          level_of(c4), level_of(c5), level_of(ph1e), level_of(ph2),
+                          level_of(ready), vdd);
+                #(STEP);
+            end
+            $fclose(file);
+            $finish;
+        end
+    end
+
+    // Conversion records, read 1 ns before each PH2 fall as the stage
+    // bench does
+    always @(negedge ph1e) begin
+        t_sample = $realtime;
+        v_sample = vinp - vinn;
+    end
+
+    always @(posedge ph2) begin
+        if (MODE == "SINE" && ready) begin
+            #(PERIOD / 2 - TNOV - 1.0);
+            $fdisplay(file, "%0d %.4e %.7e %0d %.7e %.7e", conversions, t_sample * 1.0e-9, v_sample,
+                      c0 + c1 + c2 + c3 + c4 + c5 - 3, resp - resn, vrefp - vrefn);
+            conversions = conversions + 1;
+            if (conversions == SAMPLES) begin
+                $fclose(file);
+                $finish;
+            end
+        end
+    end
+
+endmodule

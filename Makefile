@@ -34,7 +34,7 @@ wake: seq layout
 # The two crossings that the supply and temperature ranges allow, every bench
 # once, outside CI, recorded in the design review. Run with make -k -j, so
 # that a missed row leaves the other runs going.
-CROSS_BENCHES := stage wake subadc mdac pedestal offset loop noise bias
+CROSS_BENCHES := stage wake model pedestal offset loop noise bias
 CROSS_HOT     := --corner ss_cold --at temp=85 --at vdd=1.71
 CROSS_COLD    := --corner ff_hot --at temp=-20 --at vdd=1.71
 
@@ -73,9 +73,14 @@ extract: layout
 	done
 
 #==============================================================================
-# Parts not built yet
+# Stage model
 #==============================================================================
-model datasheet:
+# Block runs, model parameters, the model against the transistor stage, SNDR
+# and DR8, at one corner. The model's files stay in build/model/$(CORNER).
+model: seq layout
+	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) --out build/model/sim-$(CORNER)
+
+datasheet:
 	@echo "make $@: not built yet, see signoff/pending" >&2
 	@exit 1
 

@@ -147,5 +147,15 @@ let r = vecmax(residue)
 echo "residue_high_v = $&r"
 let worst = vecmax(error)
 echo "full_swing_error_mv = $&worst"
+
+* Fastest edge of the first full-scale residue in its first 30 ns, for the
+* stage model's slewing
+let n = nstart + 1
+meas tran t2 when v(p2)=$&vhalf rise=$&n
+let t2end = t2 + 30n
+let slope = abs(deriv(res))
+meas tran slope_peak max slope from=$&t2 to=$&t2end
+let slew_v_us = 1e-6 * slope_peak
+echo "slew_v_us = $&slew_v_us"
 .endc
 .end

@@ -5,11 +5,14 @@
 
 module model_tb;
 
-    // Stimulus
-    // STAIRCASE writes a waveform table in the stage bench's columns. SINE
-    // writes one record a conversion.
+    // Stimulus and outputs
+    // RECORDS gets one line a conversion once READY is high. TABLE, if named,
+    // gets a waveform table in the stage bench's columns.
     parameter string MODE     = "STAIRCASE";
-    parameter string OUTPUT   = "model.txt";
+    parameter string RECORDS  = "records.txt";
+    parameter string TABLE    = "";
+    parameter real   VREFP_V  = 1.2;
+    parameter real   VREFN_V  = 0.6;
     parameter real   FS_MHZ   = 2.5;
     parameter int    NWAKE    = 8;
     parameter int    LEVELS   = 16;
@@ -30,8 +33,8 @@ module model_tb;
 
     real  vinp;
     real  vinn;
-    real  vrefp = 1.2;
-    real  vrefn = 0.6;
+    real  vrefp = VREFP_V;
+    real  vrefn = VREFN_V;
     real  vcm   = 0.9;
     real  ibias = 10.0e-6;
     real  vdd   = VDD;
@@ -127,7 +130,8 @@ module model_tb;
     //--------------------------------------------------------------------------
     // Records
     //--------------------------------------------------------------------------
-    int  file;
+    int  records_file;
+    int  table_file;
     int  conversions = 0;
     real t_sample;
     real v_sample;
@@ -138,35 +142,33 @@ module model_tb;
     endfunction
 
     initial begin
-        file = $fopen(OUTPUT, "w");
-        if (file == 0) begin
-            $display("error: cannot open %s", OUTPUT);
+        records_file = $fopen(RECORDS, "w");
+        table_file = TABLE == "" ? 0 : $fopen(TABLE, "w");
+        if (records_file == 0 || (TABLE != "" && table_file == 0)) begin
+            $display("error: cannot open the output files");
             $finish;
         end
-        if (MODE == "SINE") begin
-            $fdisplay(file, "sample time vin code res vref");
-            t_stop = T0 + (NWAKE + SAMPLES + 1) * PERIOD;
-        end else begin
-            $fdisplay(file, "time vin res cm vref c0 c1 c2 c3 c4 c5 ph1e ph2 ready vdd");
-            t_stop = T0 + (NWAKE + LEVELS + 1) * PERIOD;
-        end
+        $fdisplay(records_file, "sample time vin code res vref");
+        if (table_file != 0)
+            $fdisplay(table_file, "time vin res cm vref c0 c1 c2 c3 c4 c5 ph1e ph2 ready vdd");
+        t_stop = T0 + (NWAKE + (MODE == "SINE" ? SAMPLES : LEVELS) + 1) * PERIOD;
+        #(t_stop);
+        $display("error: the run ended with %0d conversions", conversions);
+        $fclose(records_file);
+        $finish;
     end
 
     // Waveform table
     initial begin
-        if (MODE != "SINE") begin
-            #(0.1);
-            while ($realtime < t_stop) begin
-                $fdisplay(file, "%.4e %.7e %.7e %.7e %.7e %.3f %.3f %.3f %.3f %.3f %.3f %.3f %.3f %.3f %.3f",
-                          $realtime * 1.0e-9, vinp - vinn, resp - resn,
-                          (resp + resn) / 2 - vcm, vrefp - vrefn,
-                          level_of(c0), level_of(c1), level_of(c2), level_of(c3),
-                          level_of(c4), level_of(c5), level_of(ph1e), level_of(ph2),
-                          level_of(ready), vdd);
-                #(STEP);
-            end
-            $fclose(file);
-            $finish;
+        #(0.1);
+        while (table_file != 0) begin
+            $fdisplay(table_file, "%.4e %.7e %.7e %.7e %.7e %.3f %.3f %.3f %.3f %.3f %.3f %.3f %.3f %.3f %.3f",
+                      $realtime * 1.0e-9, vinp - vinn, resp - resn,
+                      (resp + resn) / 2 - vcm, vrefp - vrefn,
+                      level_of(c0), level_of(c1), level_of(c2), level_of(c3),
+                      level_of(c4), level_of(c5), level_of(ph1e), level_of(ph2),
+                      level_of(ready), vdd);
+            #(STEP);
         end
     end
 
@@ -178,13 +180,16 @@ module model_tb;
     end
 
     always @(posedge ph2) begin
-        if (MODE == "SINE" && ready) begin
+        if (ready) begin
             #(PERIOD / 2 - TNOV - 1.0);
-            $fdisplay(file, "%0d %.4e %.7e %0d %.7e %.7e", conversions, t_sample * 1.0e-9, v_sample,
-                      c0 + c1 + c2 + c3 + c4 + c5 - 3, resp - resn, vrefp - vrefn);
+            $fdisplay(records_file, "%0d %.4e %.7e %0d %.7e %.7e", conversions, t_sample * 1.0e-9, v_sample,
+                      int'(c0) + int'(c1) + int'(c2) + int'(c3) + int'(c4) + int'(c5) - 3,
+                      resp - resn, vrefp - vrefn);
             conversions = conversions + 1;
-            if (conversions == SAMPLES) begin
-                $fclose(file);
+            if (conversions == (MODE == "SINE" ? SAMPLES : LEVELS)) begin
+                $fclose(records_file);
+                if (table_file != 0)
+                    $fclose(table_file);
                 $finish;
             end
         end

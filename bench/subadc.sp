@@ -194,5 +194,6 @@ if clipped > 0
   let worst = 1e3 * window
 end
 echo "threshold_error_mv = $&worst"
+echo "vref_v = $&vref"
 .endc
 .end

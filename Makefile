@@ -75,9 +75,37 @@ extract: layout
 #==============================================================================
 # Parts not built yet
 #==============================================================================
-model datasheet:
+model:
 	@echo "make $@: not built yet, see signoff/pending" >&2
 	@exit 1
+
+#==============================================================================
+# Datasheet
+#==============================================================================
+# Plots and tables come from the last signoff run, which make test writes,
+# and the layout pictures from the GDS of make layout. Every part is tried
+# before the target fails, so one missing input names the others too.
+DATASHEET_RUN ?= build/signoff/valor_stage
+
+datasheet:
+	@status=0; \
+	tclsh doc/datasheet.tcl $(DATASHEET_RUN) || status=1; \
+	if [ -z "$(PYTHON_EXE)" ]; then \
+	    echo "make datasheet: PYTHON_EXE is not set, so the layout pictures can't be drawn" >&2; \
+	    status=1; \
+	else \
+	    for cell in $(LAYOUT_CELLS); do \
+	        if [ ! -s build/layout/$$cell.gds ]; then \
+	            echo "make datasheet: build/layout/$$cell.gds is missing, run make layout" >&2; \
+	            status=1; \
+	        elif $(PYTHON_EXE) layout/plot_layout.py build/layout/$$cell.gds doc/$${cell}_layout.png; then \
+	            echo "datasheet: wrote $${cell}_layout.png"; \
+	        else \
+	            status=1; \
+	        fi; \
+	    done; \
+	fi; \
+	exit $$status
 
 #==============================================================================
 # Tests and sign-off

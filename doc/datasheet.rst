@@ -23,16 +23,45 @@ complement of the switch gate, made in the same local driver one inverter
 later, so it forms its channel only after the summing node is isolated and
 takes back the half of the channel charge that the switch released.
 
-2. Ports
-========
+The stage contains the blocks below, one hand-written subcircuit each. The
+multiplying DAC core (vs_mdac_array, vs_ota and vs_cmfb) is drawn, and
+the wake-up sequencer is SystemVerilog synthesised to sky130_fd_sc_hd.
 
-The stage has the ports below. Voltages are for the typical corner.
+::
+
+               PH1 PH1E PH2          PD
+                 |   |   |            |
+                 v   v   v            v
+             +------------+    +------------+
+             | vs_clocks  |<---|   vs_seq   |---> READY
+             +------------+    +------------+
+      P1 P1E P2 RST | P1EB TRK TAP STRB   PD_SYNC, OTARST
+                 |  |                                +---------+
+   VINP  ------+-|--|----------------------------+   | vs_bias |<-- IBIAS
+   VINN  ----+-|-|--|--------------------------+ |   +---------+
+             | | |  v                          | |        | NREF NB NC PB PC
+             | | | +-----------------------+   v v        v
+             | +-|>| vs_subadc             |   +----------------------------+
+             +---|>|  vs_ladder (VREFP,    |   | vs_mdac          (drawn)   |
+                 | |   VREFN, 4 kohm)      |   |  vs_mdac_array 2 x 4 units |---> RESP
+                 | |  6 x vs_comparator    |   |  vs_ota  folded cascode    |---> RESN
+                 | +-----------------------+   |  vs_cmfb switched-cap      |
+                 |     | C0..C5 (also out)     +----------------------------+
+                 |     v                             ^ UP/DN/MID x 3
+                 |   +-----------+                   |
+                 +-->| vs_decode |-------------------+
+                     +-----------+
+
+2. Pins
+=======
+
+The stage has the pins below. Voltages are for the typical corner.
 
 .. list-table::
    :header-rows: 1
    :widths: 20 12 68
 
-   * - Port
+   * - Pin
      - Direction
      - Description
    * - VDD, VSS
@@ -66,11 +95,94 @@ The stage has the ports below. Voltages are for the typical corner.
      - output
      - High once residues are valid after power-down
 
-3. Operation
-============
+3. Operating conditions
+=======================
 
-3.1 Conversion
---------------
+3.1 Supply, signals and loads
+-----------------------------
+
+The stage is specified for the conditions below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 12 12 12 18
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply VDD
+     - 1.71
+     - 1.8
+     - 1.89
+     - V
+   * - Temperature
+     - −20
+     - 27
+     - 85
+     - °C
+   * - Sample rate
+     -
+     - 2.5
+     -
+     - MS/s
+   * - Input, differential
+     -
+     - 1.2
+     -
+     - Vpp
+   * - Input common mode
+     - 0.85
+     - 0.9
+     - 0.95
+     - V
+   * - Input source resistance (test condition)
+     -
+     - 50
+     -
+     - Ω
+   * - Residue load, each output
+     -
+     - 0.5
+     -
+     - pF
+
+3.2 Corners
+-----------
+
+The figures of section 4 are taken at the corners below, and at the supply
+and temperature in their conditions where those are given. Every bench was
+also run at the crossings at 1.71 V (ss at 85 °C, ff at −20 °C), and those
+figures are in the design review, section 4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - Process
+     - VDD (V)
+     - Temperature (°C)
+     - Resistors and capacitors
+   * - tt
+     - tt
+     - 1.8
+     - 27
+     - typical
+   * - ss_cold
+     - ss
+     - 1.71
+     - −20
+     - high
+   * - ff_hot
+     - ff
+     - 1.89
+     - 85
+     - low
+
+3.3 Clock phases
+----------------
 
 The phases below are given for 2.5 MS/s (T = 400 ns).
 
@@ -100,8 +212,108 @@ VREFP and VREFN, so its taps settle from the charge of twelve plates before
 the strobe. The OTA outputs are held at VCM whenever PH2 is low, so every
 amplify phase starts from zero differential output.
 
-3.2 Power-down and wake-up
---------------------------
+4. Electrical characteristics
+=============================
+
+The tables of this section are written by `make datasheet` from the last
+signoff run, and the netlist column of each row says whether its figure
+comes from the model, the schematic or the extracted core.
+
+.. include:: datasheet_tables.rst
+
+The benches also print figures that the tables above do not hold, and
+those are given at each corner in sections 4.1, 4.2 and 5. They are from
+the signoff run of commit a4fa853, with vs_mdac_array, vs_ota and vs_cmfb
+simulated from their extracted layouts (capacitance only) and the other
+blocks from their schematics with junction areas and estimated wire loads.
+
+4.1 Conversion
+--------------
+
+The stage bench releases power-down, waits for READY and converts a 32-level
+staircase from -600 to +600 mV through 50 Ω, with the residue loaded by
+0.5 pF a side. The residue error is the largest magnitude of
+(VRES − (4·VIN − D·VREF))/4 over the conversions after READY, with D read
+from the code and VREF at the stage pins. A code error is a code more than
+one level off, or a residue beyond ±VREF and its allowance. The mdac bench
+forces the codes and puts the residue at ±0.6 V. The stage bench also prints
+the figures below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Differential output when PH2 rises (mV)
+     - 54
+     - 72
+     - 28
+   * - Output common mode against VCM, end of PH2 (mV)
+     - 4.5
+     - 6.2
+     - 2.6
+   * - Active power, VDD and references (mW)
+     - 0.761
+     - 0.701
+     - 0.835
+
+4.2 Amplifier
+-------------
+
+The loop bench opens the differential and common-mode loops in the amplify
+phase, the noise bench runs .noise in the same phase and adds sampled kT/C,
+and the pedestal bench measures the summing-node step as P1E opens. The loop
+bench also prints the figures below, with the OTA gain at ±0.6 V output
+taken at the nominal supply of each corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Gain-bandwidth (MHz)
+     - 71.0
+     - 70.1
+     - 71.3
+   * - OTA gain at zero output (dB)
+     - 79.5
+     - 79.2
+     - 79.3
+   * - OTA gain at ±0.6 V differential output (dB)
+     - 77.6
+     - 76.8
+     - 77.3
+   * - Output common mode, loop bench (mV)
+     - 905.3
+     - 906.4
+     - 904.0
+   * - Sampling capacitance Cs (fF)
+     - 1258
+     - 1417
+     - 1109
+   * - Summing-node parasitic Cp (fF)
+     - 155
+     - 157
+     - 152
+
+4.3 Comparators
+---------------
+
+The subadc bench finds each of the six thresholds by bisection to 1 mV in
+the stage timing, with the MDAC as the input load. The offset bench finds
+the trip point of the +375 mV comparator against its own taps, and its
+mismatch run takes 40 samples of the same comparator at tt. The
+subadc_dynamic bench runs at ss_cold alone, where 0.0005 mV of the previous
+sample is left on the comparator gates.
+
+5. Power-down and wake-up timing
+================================
 
 PD sets both synchroniser flops at once, so the stage is gated even when the
 phases are stopped. While PD_SYNC is high the input and DAC switches are open,
@@ -112,225 +324,133 @@ release. After PD falls, the two synchroniser edges and six gated edges are
 counted, and READY rises on the eighth PH1 rising edge. The sample taken in
 that PH1 gives the first valid residue.
 
-4. Characteristics
-==================
-
-Every figure below is from the signoff run of the continuous-integration
-script on a clean clone of commit a4fa853, with vs_mdac_array, vs_ota and
-vs_cmfb simulated from their extracted layouts (capacitance only) and the
-other blocks from their schematics with junction areas and estimated wire
-loads. The real-number model is not built yet. The corners are tt (1.8 V,
-27 °C), ss_cold (ss, 1.71 V, -20 °C, high resistors and capacitors) and
-ff_hot (ff, 1.89 V, 85 °C, low resistors and capacitors). The crossings at
-1.71 V (ss at 85 °C, ff at -20 °C) are in the design review.
-
-4.1 Conversion
---------------
-
-The stage bench releases power-down, waits for READY and converts a 32-level
-staircase from -600 to +600 mV through 50 Ω, with the residue loaded by
-0.5 pF a side. The residue error is the largest magnitude of
-(VRES − (4·VIN − D·VREF))/4 over the conversions after READY, with D read
-from the code and VREF at the stage pins. The mdac bench forces the codes and
-puts the residue at ±0.6 V.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 15 15 15 15
-
-   * - Figure
-     - Limit
-     - tt
-     - ss_cold
-     - ff_hot
-   * - Code errors (code more than one level off, or residue beyond ±VREF and its allowance)
-     - 0
-     - 0
-     - 0
-     - 0
-   * - Residue error referred to input (mV)
-     - ≤ 0.6
-     - 0.241
-     - 0.145
-     - 0.370
-   * - Residue error at 4 MS/s, stretch (mV)
-     - ≤ 0.6
-     - 0.254
-     - 0.140
-     - 0.361
-   * - Residue error at ±0.6 V output, codes forced (mV)
-     - ≤ 0.6
-     - 0.163
-     - 0.155
-     - 0.191
-   * - Active power, VDD and references (mW)
-     - ≤ 3 at tt
-     - 0.761
-     - 0.701
-     - 0.835
-   * - Differential output when PH2 rises (mV)
-     - 
-     - 54
-     - 72
-     - 28
-   * - Output common mode against VCM, end of PH2 (mV)
-     - 
-     - 4.5
-     - 6.2
-     - 2.6
-
-4.2 Amplifier
--------------
-
-The loop bench opens the differential and common-mode loops in the amplify
-phase, the noise bench runs .noise in the same phase and adds sampled kT/C,
-and the pedestal bench measures the summing-node step as P1E opens.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 15 15 15 15
-
-   * - Figure
-     - Limit
-     - tt
-     - ss_cold
-     - ff_hot
-   * - Phase margin, amplify phase (°)
-     - ≥ 60
-     - 84.4
-     - 88.4
-     - 83.4
-   * - Common-mode loop phase margin (°)
-     - ≥ 45
-     - 84.4
-     - 86.7
-     - 84.3
-   * - Gain-bandwidth (MHz)
-     - 
-     - 71.0
-     - 70.1
-     - 71.3
-   * - OTA gain at zero output (dB)
-     - 
-     - 79.5
-     - 79.2
-     - 79.3
-   * - OTA gain at ±0.6 V differential output (dB)
-     - ≥ 70
-     - 77.6
-     - 76.8
-     - 77.3
-   * - Output common mode, loop bench (mV)
-     - 
-     - 905.3
-     - 906.4
-     - 904.0
-   * - Input-referred noise, estimate from .noise plus kT/C (µV)
-     - ≤ 150
-     - 107
-     - 94
-     - 124
-   * - Sampling capacitance Cs (fF)
-     - 
-     - 1258
-     - 1417
-     - 1109
-   * - Summing-node parasitic Cp (fF)
-     - 
-     - 155
-     - 157
-     - 152
-   * - Summing-node step as P1E opens, each side, at the input (mV)
-     - ≤ 1.0
-     - 0.161
-     - 0.090
-     - 0.765
-
-4.3 Comparators
----------------
-
-The subadc bench finds each of the six thresholds by bisection to 1 mV in
-the stage timing, with the MDAC as the input load. The offset bench finds
-the trip point of the +375 mV comparator against its own taps. The
-subadc_dynamic bench runs at ss_cold alone.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 15 15 15 15
-
-   * - Figure
-     - Limit
-     - tt
-     - ss_cold
-     - ff_hot
-   * - Worst threshold against its place, no mismatch (mV)
-     - ≤ 10
-     - 4.8
-     - 4.2
-     - 5.3
-   * - Trip point of the +375 mV comparator against its taps, no mismatch (mV)
-     - ±10
-     - -0.1
-     - +1.3
-     - -0.5
-   * - Code errors on samples alternating between ±0.55 V
-     - 0
-     - 
-     - 0
-     - 
-   * - Previous sample left on the gates (mV)
-     - 
-     - 
-     - 0.0005
-     - 
-   * - Sampled input against the MDAC, 1.25 MHz full-scale sine (mV)
-     - ≤ 20
-     - 
-     - 1.56
-     -
-
-4.4 Power-down and wake-up
---------------------------
-
 The wake bench holds power-down for eight periods with the phases running,
-then releases it 2 ns after a PH1 rise.
+then releases it 2 ns after a PH1 rise. The power-down current is the sum of
+the average currents of VDD, the references and VCM over the last five
+periods before release, and the wake-up time runs from the release to the
+end of the first conversion from which every residue stays within 0.6 mV at
+the input. Their rows are in section 4, and the wake bench gives the
+power-down current below at every corner.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 15 15 15 15
+   :widths: 52 16 16 16
 
    * - Figure
-     - Limit
      - tt
      - ss_cold
      - ff_hot
    * - Power-down current, VDD and references, phases running (µA)
-     - ≤ 2 at ff_hot
      - 0.128
      - 0.130
      - 0.705
-   * - Wake-up, release to a residue within 0.6 mV (µs)
-     - ≤ 4
-     - 3.59
-     - 3.59
-     - 3.59
-   * - Bias settled after release (µs)
-     - ≤ 1.5
-     - 0.416
-     - 0.439
-     - 0.395
 
-The offset sigma of the comparators is 6.3 mV over 40 mismatch samples of
-the +375 mV comparator at tt (limit 12 mV).
+At the bench's tolerances the power-down current reads about 0.1 µA high. A
+one-time run at tt with tighter tolerances gave 0.020 µA against 0.128 µA,
+so these figures are pessimistic (design notes, section 4.1).
 
-5. Drawn core
-=============
+.. figure:: wake_up.png
+
+   Wake-up at tt: PD, READY and the differential residue (input 0.2 V).
+   Wake bench of the signoff run named in section 4, with vs_mdac_array,
+   vs_ota and vs_cmfb simulated from their extracted layouts and the other
+   blocks from their schematics.
+
+6. Real-number model
+====================
+
+6.1 Use
+-------
+
+vs_stage_model (model/vs_stage_model.sv) is a real-number SystemVerilog
+model of the stage with the pins of section 2. Analog pins are ``real``
+voltages in volts, and IBIAS, VDD and VSS are kept for the pin list but are
+not read. The model instantiates vs_seq for the wake-up count, so it is
+compiled with either the sequencer RTL or the synthesised netlist, and with
+the kit's cell models in both cases, because the RTL uses the kit's clock
+gate. bench/model_tb.sv is the example testbench:
+
+::
+
+   KIT=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+   iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o model_tb.vvp \
+       $KIT/primitives.v $KIT/sky130_fd_sc_hd.v \
+       model/vs_stage_model.sv rtl/vs_seq.sv bench/model_tb.sv
+   vvp -n model_tb.vvp
+
+The synthesised netlist build/seq/vs_seq.v (written by `make seq`) can
+replace rtl/vs_seq.sv. The testbench writes a staircase record in the stage
+bench's columns by default, and one record a conversion with
+``-Pmodel_tb.MODE=\"SINE\"``. Its parameters are listed at the top of the
+file.
+
+6.2 Parameters
+--------------
+
+The model is set by the ``parameter real`` values below, together with the
+integer SEED of its noise. The values in the source are defaults. The values
+of a corner are to come from the block simulations of the same corner
+through the model bench, which is not built yet. bench/model_tb.sv takes
+such values as an include file named by the MODEL_PARAMS macro.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 56
+
+   * - Parameter
+     - Default
+     - Meaning
+   * - CS_FF, CF_FF, CD_FF
+     - 1200, 300, 300
+     - Sampling, feedback and DAC capacitance of one side (fF)
+   * - CP_FF
+     - 380
+     - Summing-node parasitic of one side (fF)
+   * - GAIN_ZERO_DB, GAIN_SWING_DB
+     - 79, 77
+     - OTA gain at zero output and at ±0.6 V output (dB)
+   * - GBW_MHZ
+     - 70
+     - OTA gain-bandwidth in the amplify phase
+   * - SLEW_V_US
+     - 100
+     - OTA slew rate (V/µs)
+   * - TAU_TRACK_NS, TAU_COMP_NS
+     - 0.5, 0.5
+     - Tracking time constants of the MDAC and comparator inputs
+   * - NOISE_UV
+     - 0
+     - Input-referred noise added to each sample (µVrms)
+   * - TH0_MV to TH5_MV
+     - −375 to 375
+     - Comparator thresholds at the pins, 150 mV apart
+   * - OS0_MV to OS5_MV
+     - 0
+     - Comparator offsets on top of the thresholds
+   * - T_CODE_NS
+     - 2
+     - Delay from the PH1 fall to a new code
+
+6.3 Agreement and spectrum
+--------------------------
+
+The model bench compares the model with the transistors on the residue
+error at the input over a staircase, and runs the model with an ideal 8-bit
+back end on a coherent sine for the SNDR at 10 bits. Their rows are in
+section 4. The model bench is not built yet and stands in the pending list,
+so no run holds its records so far. Once it does, `make datasheet` draws the
+residue transfer of the transistors with the model over it
+(residue_transfer.png) and the model's output spectrum (model_spectrum.png)
+from its records at tt, and both belong in this section.
+
+7. Layout
+=========
 
 The multiplying DAC core is drawn by one Magic Tcl script a block from the
 kit's device generators (layout/). Each block has its own sign-off
 configuration with DRC in the kit's KLayout deck and in Magic's full rules,
-LVS against its netlist, and one row on the block alone. The figures below
-are from the same CI run.
+LVS against its netlist, and one row on the block alone. The blocks and the
+figures of the signoff run of commit a4fa853 are given below.
 
 .. list-table::
    :header-rows: 1
@@ -356,9 +476,17 @@ are from the same CI run.
      - CCP CRP CRN CCN in one row, mirrored about the centre line
      - Mismatch of the two CC 0.018 % at ff_hot (≤ 0.5 %)
 
-.. image:: vs_mdac_array_layout.png
-.. image:: vs_ota_layout.png
-.. image:: vs_cmfb_layout.png
+The pictures below are drawn by layout/plot_layout.py from the GDS that
+`make layout` writes, and `make datasheet` redraws them.
 
-The pictures are made by layout/plot_layout.py from the GDS that `make
-layout` writes.
+.. figure:: vs_mdac_array_layout.png
+
+   vs_mdac_array as drawn.
+
+.. figure:: vs_ota_layout.png
+
+   vs_ota as drawn.
+
+.. figure:: vs_cmfb_layout.png
+
+   vs_cmfb as drawn.

@@ -71,7 +71,7 @@ Two commands do all the set-up:
     make stage CORNER=tt      # builds the sequencer netlist and the layouts, runs the stage bench at one corner
     make test                 # measurement tests, build from source, signoff run on every configuration
 
-`make wake` runs the wake-up bench, `make corners` the stage bench at every corner, and `make -k -j crossings` every bench at both crossings. `make layout` draws the three core blocks into build/layout, and `make extract` writes their extracted netlists into build/extracted. `make model` and `make datasheet` are not built yet and fail with a message. `$PYTHON_EXE layout/plot_layout.py GDS PNG` redraws a layout picture in doc/.
+`make wake` runs the wake-up bench, `make corners` the stage bench at every corner, and `make -k -j crossings` every bench at both crossings. `make layout` draws the three core blocks into build/layout, and `make extract` writes their extracted netlists into build/extracted. `make datasheet` rewrites the tables and plots of the datasheet in doc/ from the last signoff run in build/signoff/valor_stage, which `make test` writes, and redraws the layout pictures from build/layout with `$PYTHON_EXE layout/plot_layout.py`. It fails and names the input when a record, a column or a layout is missing, so its two model plots fail until the model bench runs. `make model` is not built yet and fails with a message.
 
 Each drawn block has a configuration of kind analog of its own (signoff/vs_mdac_array.toml, signoff/vs_ota.toml, signoff/vs_cmfb.toml), with DRC in the kit's KLayout deck and in Magic's full rules, LVS, extraction and one row on that block alone. Each passed in the same CI run:
 
@@ -99,8 +99,8 @@ In the `.ci/run` on a clean clone of commit a4fa853 (8 cores) the whole run took
 | layout/ | Magic Tcl scripts of the drawn core, and the script of the layout pictures |
 | rtl/ | vs_seq.sv, the wake-up sequencer |
 | bench/ | ngspice decks of the benches, and the sequencer's Icarus testbenches |
-| meas/ | Tcl measurement scripts run after the stage and wake benches |
+| meas/ | Tcl measurement scripts run after the stage and wake benches, and the spectrum of the datasheet |
 | flow/ | Sequencer synthesis, CDL netlist and the stock OpenROAD flow |
 | signoff/ | The stage configuration, one configuration a drawn block, the locked limits and the pending list |
 | tests/ | tcltest files, with their cases and the planted faults |
-| doc/ | Datasheet, design review table, design notes and layout pictures |
+| doc/ | Datasheet with its generated tables and plots and the Tcl scripts that make them, design review table, design notes and layout pictures |

@@ -50,10 +50,26 @@ proc datasheet::run_record {run} {
     if {[catch {json::json2dict $text} fields]} {
         error "$report is not valid JSON: $fields"
     }
-    foreach key {verdict version name} {
+    foreach key {verdict version name inputs} {
         if {![dict exists $fields $key] || [dict get $fields $key] in {{} null}} {
             error "$report has no $key"
         }
+    }
+
+    # The report holds no commit, so the run is tied to HEAD through the
+    # hashes of its inputs.
+    set changed {}
+    dict for {file hash} [dict get $fields inputs] {
+        set path [file join $root $file]
+        if {![file exists $path]} {
+            lappend changed "$file (missing)"
+        } elseif {[lindex [exec sha256sum $path] 0] ne $hash} {
+            lappend changed $file
+        }
+    }
+    if {[llength $changed] > 0} {
+        error "the run in $run was made from other inputs than the present tree:\
+            [join $changed {, }]"
     }
     return [dict create root $root commit $commit changed [expr {$changes ne {}}] \
         verdict [dict get $fields verdict] version [dict get $fields version] \

@@ -169,6 +169,49 @@ test tables-file {the generated file says so, names its run and labels the netli
         [string match "*because the model bench is not built yet.*" $flat]
 } -result {1 1 1 1 1}
 
+proc git_project {name} {
+    set project [file join $::work $name]
+    set run [file join $project build signoff valor_stage]
+    file mkdir [file join $project bench] $run
+    set channel [open [file join $project bench stage.sp] w]
+    puts $channel "* stage bench"
+    close $channel
+    exec git -C $project init -q
+    exec git -C $project add bench/stage.sp
+    exec git -C $project -c user.name=tests -c user.email=tests@localhost commit -q -m deck
+    set hash [lindex [exec sha256sum [file join $project bench stage.sp]] 0]
+    set channel [open [file join $run report.json] w]
+    puts $channel "{\"version\": \"1.0\", \"name\": \"valor_stage\", \"verdict\": \"OPEN\",\
+        \"inputs\": {\"bench/stage.sp\": \"$hash\"}}"
+    close $channel
+    return $project
+}
+
+test run-record {the commit and verdict of a run that matches the tree} -body {
+    set project [git_project matching]
+    set record [datasheet::run_record [file join $project build signoff valor_stage]]
+    list [expr {[dict get $record commit] eq [exec git -C $project rev-parse --short HEAD]}] \
+        [dict get $record verdict] [dict get $record changed]
+} -result {1 OPEN 0}
+
+test run-record-changed-input {a run made from another deck than the tree fails} -body {
+    set project [git_project changed]
+    set channel [open [file join $project bench stage.sp] a]
+    puts $channel "* edited"
+    close $channel
+    datasheet::run_record [file join $project build signoff valor_stage]
+} -returnCodes error -match glob -result {*made from other inputs than the present tree: bench/stage.sp}
+
+test run-record-no-report {a run without report.json fails} -body {
+    set project [git_project no_report]
+    file delete [file join $project build signoff valor_stage report.json]
+    datasheet::run_record [file join $project build signoff valor_stage]
+} -returnCodes error -match glob -result {*report.json is missing}
+
+test run-record-no-run {a missing run folder fails} -body {
+    datasheet::run_record [file join $work nowhere]
+} -returnCodes error -match glob -result {run folder * is missing*}
+
 #==============================================================================
 # Bad inputs
 #==============================================================================

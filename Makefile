@@ -84,7 +84,7 @@ model:
 #==============================================================================
 # Plots and tables come from the last signoff run, which make test writes,
 # and the layout pictures from the GDS of make layout. Every part is tried
-# before the target fails, so one missing input names the others too.
+# before the target fails, so that one missing input does not hide another.
 DATASHEET_RUN ?= build/signoff/valor_stage
 
 datasheet:

@@ -26,9 +26,10 @@ set kit_verilog $env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 set kit_spice   $env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 set rtl         rtl/vs_seq.sv
 set gates       build/seq/vs_seq.v
+set model       model/vs_stage_model.sv
 set deck        bench/seq_tran.sp
 foreach file [list $kit_verilog/primitives.v $kit_verilog/sky130_fd_sc_hd.v $kit_spice $rtl $gates \
-                   bench/seq_tb.sv bench/seq_reset_tb.sv $deck] {
+                   $model bench/seq_tb.sv bench/seq_reset_tb.sv $deck] {
     if {![file readable $file]} {
         fail "missing $file (the gate netlist comes from 'make seq')"
     }
@@ -63,22 +64,26 @@ file mkdir $work
 # Logic simulation
 #------------------------------------------------------------------------------
 # Both benches run on the RTL and on the synthesised netlist, with the kit's
-# functional cell models and unit delays.
+# functional cell models and unit delays. The wake-up bench drives the stage
+# model with the sequencer inside, and the reset test the sequencer alone.
 set runs {
-    seq_tb       rtl   failures        checks
-    seq_tb       gates failures        checks
-    seq_reset_tb rtl   unknown_outputs samples
-    seq_reset_tb gates unknown_outputs samples
+    seq_tb       rtl   failures        checks  model
+    seq_tb       gates failures        checks  model
+    seq_reset_tb rtl   unknown_outputs samples alone
+    seq_reset_tb gates unknown_outputs samples alone
 }
 
 set totals [dict create failures 0 unknown_outputs 0]
-foreach {top view figure checks} $runs {
+foreach {top view figure checks around} $runs {
     set name $top.$view
-    set design [expr {$view eq "rtl" ? $rtl : $gates}]
+    set sources [list [expr {$view eq "rtl" ? $rtl : $gates}]]
+    if {$around eq "model"} {
+        lappend sources $model
+    }
 
     if {[catch {exec iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o $work/$name.vvp -s $top \
                     $kit_verilog/primitives.v $kit_verilog/sky130_fd_sc_hd.v \
-                    $design bench/$top.sv >& $work/$name.compile.log}]} {
+                    {*}$sources bench/$top.sv >& $work/$name.compile.log}]} {
         fail "$name did not compile, see $work/$name.compile.log"
     }
     if {[catch {exec vvp -n $work/$name.vvp > $work/$name.log 2>@1}]} {
@@ -93,7 +98,7 @@ foreach {top view figure checks} $runs {
     }
 
     foreach line [split $log \n] {
-        if {[string match {case *} $line]} {
+        if {[string match {case *} $line] || [string match {worst *} $line]} {
             puts "$view $line"
         }
     }

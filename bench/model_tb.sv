@@ -95,18 +95,19 @@ module model_tb;
         return V_LOW + (V_HIGH - V_LOW) * j / (LEVELS - 1);
     endfunction
 
+    // Level j starts at T0 + (NWAKE + j - 0.25) * PERIOD with a TEDGE ramp
     function automatic real staircase(input real t);
-        real v;
+        int  j;
         real t_step;
-        v = level(0);
-        for (int j = 1; j < LEVELS; j++) begin
-            t_step = T0 + (NWAKE + j - 0.25) * PERIOD;
-            if (t >= t_step + TEDGE)
-                v = level(j);
-            else if (t > t_step)
-                v = level(j - 1) + (level(j) - level(j - 1)) * (t - t_step) / TEDGE;
-        end
-        return v;
+        j = $floor((t - T0) / PERIOD - NWAKE + 0.25);
+        if (j < 1)
+            return level(0);
+        if (j > LEVELS - 1)
+            return level(LEVELS - 1);
+        t_step = T0 + (NWAKE + j - 0.25) * PERIOD;
+        if (t - t_step >= TEDGE)
+            return level(j);
+        return level(j - 1) + (level(j) - level(j - 1)) * (t - t_step) / TEDGE;
     endfunction
 
     function automatic real sine(input real t);
@@ -117,13 +118,25 @@ module model_tb;
         return MODE == "SINE" ? sine(t) : staircase(t);
     endfunction
 
-    // Updates every STEP ns. The tracks take the input as linear between
-    // updates, which the staircase's edges fall on exactly.
+    // Updates every STEP ns in the 25 ns before each PH1E fall and whenever a
+    // waveform table is written, every 20 STEP otherwise. Both tracks settle
+    // in a few ns, so only the last updates before the sampling edge count,
+    // and they take the input as linear between updates, which the
+    // staircase's edges fall on exactly.
+    function automatic bit near_sampling(input real t);
+        real phase;
+        phase = t - T0 - TEDGE / 2 - PERIOD * $floor((t - T0 - TEDGE / 2) / PERIOD);
+        return phase > PERIOD / 2 - 2 * TNOV - 25.0 && phase <= PERIOD / 2 - 2 * TNOV;
+    endfunction
+
     initial begin
         forever begin
             vinp = VICM + input_at($realtime) / 2;
             vinn = VICM - input_at($realtime) / 2;
-            #(STEP);
+            if (TABLE != "" || near_sampling($realtime))
+                #(STEP);
+            else
+                #(20 * STEP);
         end
     end
 

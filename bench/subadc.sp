@@ -98,9 +98,10 @@ cresn resn 0 0.5p
 * Bisection
 *==============================================================================
 * Conversion k carries the present midpoint of threshold k and is read from
-* comparator k, which is high when the input lies above its threshold. Five
-* halvings of a +/-16 mV window leave 1 mV. A threshold outside the window
-* fails the row, which holds 10 mV, whatever its exact place.
+* comparator k, which is high when the input lies above its threshold. Four
+* halvings of a +/-12 mV window leave 1.5 mV, and each threshold is read at
+* the middle of what is left. A threshold outside the window fails the row,
+* which holds 10 mV, whatever its exact place.
 .control
 set num_threads=1
 save v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(vrefp) v(vrefn)
@@ -111,13 +112,13 @@ let ideal[2] = -0.075
 let ideal[3] = 0.075
 let ideal[4] = 0.225
 let ideal[5] = 0.375
-let window = 0.016
+let window = 0.012
 let lower = ideal - window
 let upper = ideal + window
 let decision = vector(6)
 let vref = 0.6
 let pass = 0
-while pass < 5
+while pass < 4
   let mid = (lower + upper) / 2
   let m = mid[0]
   alterparam lev0 = $&m
@@ -190,7 +191,7 @@ echo "threshold_err5_mv = $&e"
 echo "thresholds_clipped = $&clipped"
 let worst = vecmax(abs(error))
 if clipped > 0
-  echo "error: a threshold lies outside the +/-16 mV search window"
+  echo "error: a threshold lies outside the +/-12 mV search window"
   let worst = 1e3 * window
 end
 echo "threshold_error_mv = $&worst"

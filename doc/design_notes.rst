@@ -253,13 +253,14 @@ the tolerances of 4.1, one set of track and tap controls shared by the six
 comparators instead of one in each, single-strength kit gates where the load
 allows, and a stage that starts in power-down one period before the first
 counted edge brought it to 9.5 CPU-minutes with the core extracted (the
-extracted array alone costs about 15 %). Three settings that met the budget
-were rejected at tt because they moved the residue error: the default trtol
-(5 CPU-minutes, 0.84 mV against 0.20 mV at reltol 1e-4), trtol 2 (7.3 minutes,
-0.35 mV) and the default trtol with chgtol 1e-15 (7.3 minutes, 0.51 mV). Over 12 periods
-two thirds of the time points fall in the 10 ns around the P1E fall and in
-the 5 ns around each PH2 edge, where six comparators, their latches, the
-decode and the DAC switch at once.
+extracted array alone costs about 15 %). Over 12 periods two thirds of the
+time points fall in the 10 ns around the P1E fall and in the 5 ns around
+each PH2 edge, where six comparators, their latches, the decode and the DAC
+switch at once, and device evaluation takes three quarters of the time.
+Three attempts to meet the budget are recorded in doc/attempts (ci_time-1
+to ci_time-3): looser error control, other tolerances and integration
+methods, and device bypass. Every setting that met the budget moved the
+residue error by 0.08 to 0.64 mV, so none was kept.
 
 4.5 Control vectors named like nodes
 ------------------------------------

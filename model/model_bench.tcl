@@ -102,6 +102,15 @@ proc run_deck {name deck {edits {}}} {
 
 cd $work
 
+# The wrappers include each other by paths from the project's root
+if {[file exists netlist]} {
+    if {[file normalize netlist/vs_stage.spice] ne [file normalize $root/netlist/vs_stage.spice]} {
+        fail "$work/netlist is in the way of the link to the project's netlists"
+    }
+} else {
+    file link -symbolic netlist $root/netlist
+}
+
 # Cheap block runs first. A comparator whose tap pair lies outside the
 # threshold search window can't be found by the search, so the bench stops
 # before it with the tap figures printed.

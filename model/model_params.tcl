@@ -14,7 +14,8 @@ namespace eval params {
         array  {ct_p_ff ct_n_ff cp_p_ff cp_n_ff ratio_error_pct}
         loop   {dc_gain_db dc_gain_swing_db gbw_mhz beta}
         track  {tau_track_ns tau_comp_ns tap_error_mv}
-        mdac   {slew_v_us full_swing_error_mv}
+        mdac   {slew_v_us full_swing_error_mv dac_error_m3_mv dac_error_m2_mv dac_error_m1_mv
+                dac_error_0_mv dac_error_p1_mv dac_error_p2_mv dac_error_p3_mv}
         subadc {threshold_err0_mv threshold_err1_mv threshold_err2_mv threshold_err3_mv
                 threshold_err4_mv threshold_err5_mv thresholds_clipped vref_v}
         noise  {noise_uv}
@@ -118,11 +119,22 @@ proc params::derive {blocks} {
         error "reference of the threshold run $vref V lies outside 0.5 to 0.7 V"
     }
 
+    # DAC: the forced-code run's residue near zero for each code, less what
+    # the charge equation already gives there (-D*VREF*r/4 at the output
+    # with the DAC units r above the feedback unit), at the output
+    set dac {}
+    foreach code {-3 -2 -1 0 1 2 3} name {M3 M2 M1 0 P1 P2 P3} {
+        set figure dac_error_[string tolower [string map {M m P p} $name]]_mv
+        set error_mv [dict get $mdac $figure]
+        lappend dac DAC_ERR_${name}_MV [expr {4.0 * $error_mv + 1e3 * $code * 0.6 * ($ratio - 1.0) / 4.0}]
+    }
+
     set result [dict create \
         CS_FF         $cs \
         CF_FF         $cf \
         CD_FF         $cd \
         CP_FF         $cp \
+        {*}$dac \
         GAIN_ZERO_DB  [dict get $loop dc_gain_db] \
         GAIN_SWING_DB [dict get $loop dc_gain_swing_db] \
         GBW_MHZ       [dict get $loop gbw_mhz] \

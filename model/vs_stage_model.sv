@@ -10,6 +10,15 @@ module vs_stage_model #(
     parameter real CD_FF         = 300.0,
     parameter real CP_FF         = 380.0,
 
+    // DAC error of each code at the output, beyond the charge equation
+    parameter real DAC_ERR_M3_MV = 0.0,
+    parameter real DAC_ERR_M2_MV = 0.0,
+    parameter real DAC_ERR_M1_MV = 0.0,
+    parameter real DAC_ERR_0_MV  = 0.0,
+    parameter real DAC_ERR_P1_MV = 0.0,
+    parameter real DAC_ERR_P2_MV = 0.0,
+    parameter real DAC_ERR_P3_MV = 0.0,
+
     // OTA in the amplify phase
     parameter real GAIN_ZERO_DB  = 79.0,
     parameter real GAIN_SWING_DB = 77.0,
@@ -206,13 +215,25 @@ module vs_stage_model #(
     // DAC and amplify phase
     //--------------------------------------------------------------------------
     // Charge on the summing nodes, with the OTA input at -vout/gain:
-    //   vout = (CS*vs - CD*D*vref) / (CF + (CS + CP)/gain)
+    //   vout = (CS*vs - CD*D*vref + CF*err(D)) / (CF + (CS + CP)/gain)
     // The gain falls with the output swing, as 1/gain grows with vout^2.
+    real dac_error [7];
+
+    initial begin
+        dac_error[0] = 1.0e-3 * DAC_ERR_M3_MV;
+        dac_error[1] = 1.0e-3 * DAC_ERR_M2_MV;
+        dac_error[2] = 1.0e-3 * DAC_ERR_M1_MV;
+        dac_error[3] = 1.0e-3 * DAC_ERR_0_MV;
+        dac_error[4] = 1.0e-3 * DAC_ERR_P1_MV;
+        dac_error[5] = 1.0e-3 * DAC_ERR_P2_MV;
+        dac_error[6] = 1.0e-3 * DAC_ERR_P3_MV;
+    end
+
     function automatic real settled_output(input real sampled, input int d, input real vref);
         real numerator;
         real inv_gain;
         real v;
-        numerator = (CS_FF * sampled - CD_FF * d * vref) / CF_FF;
+        numerator = (CS_FF * sampled - CD_FF * d * vref) / CF_FF + dac_error[d + 3];
         v = numerator;
         repeat (4) begin
             inv_gain = inv_gain_zero + (inv_gain_swing - inv_gain_zero) * (v / V_SWING) ** 2;

@@ -10,7 +10,9 @@ proc synthetic_blocks {args} {
         array  [dict create ct_p_ff 1280.0 ct_n_ff 1280.0 cp_p_ff 80.0 cp_n_ff 80.0 ratio_error_pct 0.2] \
         loop   [dict create dc_gain_db 80.0 dc_gain_swing_db 75.0 gbw_mhz 70.0 beta 0.2] \
         track  [dict create tau_track_ns 0.5 tau_comp_ns 0.4 tap_error_mv 1.0] \
-        mdac   [dict create slew_v_us 150.0 full_swing_error_mv 0.1] \
+        mdac   [dict create slew_v_us 150.0 full_swing_error_mv 0.1 \
+                            dac_error_m3_mv 0.2 dac_error_m2_mv 0.1 dac_error_m1_mv 0.15 dac_error_0_mv 0.0 \
+                            dac_error_p1_mv -0.15 dac_error_p2_mv -0.1 dac_error_p3_mv -0.25] \
         subadc [dict create threshold_err0_mv 2.0 threshold_err1_mv 1.0 threshold_err2_mv 0.5 \
                             threshold_err3_mv -0.5 threshold_err4_mv -1.0 threshold_err5_mv -3.0 \
                             thresholds_clipped 0 vref_v 0.594] \

@@ -103,17 +103,13 @@ proc datasheet::run_words {record} {
 # figure schematic. The run folders show which blocks were taken from
 # Magic's extraction, and that is what the table reports. A bench with a deck
 # but no cells.spice in its run folders gets an empty label, which the table
-# refuses.
+# refuses. A label can also be given for one figure, as BENCH.FIGURE.
 proc datasheet::netlist_labels {run benches} {
     set labels [dict create]
     set extracted {}
     foreach bench $benches {
         set name [dict get $bench name]
-        if {$name eq "model"} {
-            dict set labels $name model
-            continue
-        }
-        if {![dict exists $bench deck]} {
+        if {![dict exists $bench deck] && $name ne "model"} {
             if {[dict exists $bench cell]} {
                 dict set labels $name "[dict get $bench cell] logic"
             }
@@ -139,7 +135,17 @@ proc datasheet::netlist_labels {run benches} {
             error "bench $name: its runs differ in the blocks taken from extraction"
         }
         set cells [lindex $sets 0]
-        if {[llength $cells] > 0} {
+        if {$name eq "model"} {
+            # The model bench prints model figures and the figures of its
+            # transistor block runs
+            if {[llength $cells] == 0} {
+                error "bench model: its transistor runs show no extracted block"
+            }
+            dict set labels $name model
+            dict set labels model.agreement_mv "model and core extracted"
+            dict set labels model.threshold_error_mv "core extracted"
+            dict set labels model.full_swing_error_mv "core extracted"
+        } elseif {[llength $cells] > 0} {
             dict set labels $name "core extracted"
             foreach cell $cells {
                 if {$cell ni $extracted} {

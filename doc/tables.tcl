@@ -358,9 +358,10 @@ proc tables::conditions {summary} {
 #==============================================================================
 # Table rows
 #==============================================================================
-# One dict a spec row, with its figures summarised. netlists maps a bench to
-# the netlist label of its figures, where an empty label is an error, and a
-# bench not in it keeps the label of values.csv. The benches in once run a
+# One dict a spec row, with its figures summarised. netlists maps a figure
+# (BENCH.FIGURE) or a bench to the netlist label of its figures, where an
+# empty label is an error, and a bench not in it keeps the label of
+# values.csv. The benches in once run a
 # single time, with no corner. A row with no figure is an error unless the pending list holds
 # it, with its reason, or it is a stretch row, and it is then marked as not
 # measured.
@@ -405,7 +406,9 @@ proc tables::rows {specs values netlists pending config {once {}}} {
             }
             lappend entries [list [dict get $entry where] [dict get $entry value]]
             set label [dict get $entry netlist]
-            if {[dict exists $netlists $bench]} {
+            if {[dict exists $netlists [dict get $row figure]]} {
+                set label [dict get $netlists [dict get $row figure]]
+            } elseif {[dict exists $netlists $bench]} {
                 set label [dict get $netlists $bench]
                 if {$label eq {}} {
                     error "row $name: the run folders of bench $bench do not show its netlist"

@@ -98,6 +98,11 @@ test rows-netlist {a bench label replaces the label of values.csv} -body {
     dict get [row_named [rows_of datasheet_values.csv {stage {core extracted}}] residue_error] netlist
 } -result {core extracted}
 
+test rows-netlist-figure {a figure's own label comes before its bench's} -body {
+    dict get [row_named [rows_of datasheet_values.csv {stage {core extracted} stage.residue_error_mv model}] \
+        residue_error] netlist
+} -result model
+
 test rows-once {a bench that runs once has no corners in its conditions} -body {
     set rows [tables::rows [specs] [tables::read_values [case datasheet_values.csv]] {} \
         [tables::read_pending [case datasheet_pending.txt]] datasheet_config {stage}]

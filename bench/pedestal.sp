@@ -106,7 +106,9 @@ cl_strb strb 0 140f
 .control
 set num_threads=1
 save v(xmdac.xp) v(xmdac.xn)
-tran 0.2n $&tstop
+* Steps of up to 2 ns away from the edges: against 0.2 ns steps the step read
+* the same at ff_hot and ss_cold and 0.015 mV higher at tt.
+tran 0.2n $&tstop 0 2n
 
 meas tran xp_before find v(xmdac.xp) at=$&tbefore
 meas tran xp_after  find v(xmdac.xp) at=$&tafter

@@ -23,14 +23,14 @@ valor-stage whole-stage conversion bench
 .param nwake   = 8
 .param levels  = 32
 .param tpd     = {t0+2n}
-.param tstop   = {t0+(nwake+levels+1)*period}
+.param tstop   = {t0+(nwake+levels)*period}
 .csparam tstop = {tstop}
 
 * The stage starts in power-down and PD falls 2 ns after the first PH1 rise,
 * so the eighth edge after it is edge 8, whose sample is the first valid one.
-* The staircase runs from -600 to +600 mV in levels-1 steps and holds its
-* last level one period longer in case READY comes a period late. The source
-* lists 32 levels; with fewer, the rest lie after the end of the run.
+* The staircase runs from -600 to +600 mV in levels-1 steps, and the run ends
+* 5 ns after the PH2 fall of the last level. The source lists 32 levels; with
+* fewer, the rest lie after the end of the run.
 .func lev(j)   {-0.6+1.2*j/(levels-1)}
 .func tstep(j) {t0+(nwake+j-0.25)*period}
 

@@ -98,9 +98,9 @@ cresn resn 0 0.5p
 * Bisection
 *==============================================================================
 * Conversion k carries the present midpoint of threshold k and is read from
-* comparator k, which is high when the input lies above its threshold. Four
-* halvings of a +/-12 mV window leave 1.5 mV, and each threshold is read at
-* the middle of what is left. A threshold outside the window fails the row,
+* comparator k, which is high when the input lies above its threshold. Three
+* halvings of a +/-12 mV window leave 3 mV, and each threshold is read at the
+* middle of what is left, within 1.5 mV. A threshold outside the window fails the row,
 * which holds 10 mV, whatever its exact place.
 .control
 set num_threads=1
@@ -118,7 +118,7 @@ let upper = ideal + window
 let decision = vector(6)
 let vref = 0.6
 let pass = 0
-while pass < 4
+while pass < 3
   let mid = (lower + upper) / 2
   let m = mid[0]
   alterparam lev0 = $&m

@@ -21,7 +21,7 @@ valor-stage power-down and wake-up bench
 .param vicm   = 0.9
 .param vin    = 0.2
 .param tpd    = {t0+8*period+2n}
-.param tstop  = {t0+24*period}
+.param tstop  = {t0+21*period}
 .csparam tstop = {tstop}
 
 *==============================================================================

@@ -235,9 +235,9 @@ staircase from -600 to +600 mV through 50 Ω, with the residue loaded by
 0.5 pF a side. The residue error is the largest magnitude of
 (VRES − (4·VIN − D·VREF))/4 over the conversions after READY, with D read
 from the code and VREF at the stage pins. A code error is a code more than
-one level off, or a residue beyond ±VREF and its allowance. The mdac bench
-forces the codes and puts the residue at ±0.6 V. The stage bench also prints
-the figures below.
+one level off, or a residue beyond ±VREF and its allowance. The forced-code
+MDAC run of the model bench puts the residue at ±0.6 V. The stage bench also
+prints the figures below.
 
 .. list-table::
    :header-rows: 1
@@ -305,8 +305,8 @@ taken at the nominal supply of each corner.
 4.3 Comparators
 ---------------
 
-The subadc bench finds each of the six thresholds by bisection to 1 mV in
-the stage timing, with the MDAC as the input load. The offset bench finds
+The sub-ADC run of the model bench finds each of the six thresholds by
+bisection to 1.5 mV in the stage timing, with the MDAC as the input load. The offset bench finds
 the trip point of the +375 mV comparator against its own taps, and its
 mismatch run takes 40 samples of the same comparator at tt. The
 subadc_dynamic bench runs at ss_cold alone, where 0.0005 mV of the previous
@@ -388,60 +388,105 @@ file.
 --------------
 
 The model is set by the ``parameter real`` values below, together with the
-integer SEED of its noise. The values in the source are defaults. The values
-of a corner are to come from the block simulations of the same corner
-through the model bench, which is not built yet. bench/model_tb.sv takes
-such values as an include file named by the MODEL_PARAMS macro.
+integer SEED of its noise. The values in the source are round defaults for
+a quick start. The model bench (model/model_bench.tcl, `make model`) takes
+the values of a corner from block simulations of that corner, through the
+netlists that signoff gives it (the drawn core extracted, the rest
+schematic), and writes them as an include file that bench/model_tb.sv reads
+through the MODEL_PARAMS macro.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 14 56
+   :widths: 28 12 36 24
 
    * - Parameter
      - Default
      - Meaning
+     - Block run of the model bench
    * - CS_FF, CF_FF, CD_FF
      - 1200, 300, 300
-     - Sampling, feedback and DAC capacitance of one side (fF)
+     - Sampling (four units), feedback and mean DAC unit capacitance of one
+       side (fF)
+     - Array AC run: whole and parasitic capacitance, DAC to feedback ratio
    * - CP_FF
      - 380
-     - Summing-node parasitic of one side (fF)
+     - Summing-node capacitance of one side besides the units, OTA input
+       included (fF)
+     - Amplify-phase loop: feedback factor
+   * - DAC_ERR_M3_MV to DAC_ERR_P3_MV
+     - 0
+     - Residue error of each code at the output beyond the charge equation
+       (mV)
+     - Forced-code MDAC run, input at D·VREF/4
    * - GAIN_ZERO_DB, GAIN_SWING_DB
      - 79, 77
      - OTA gain at zero output and at ±0.6 V output (dB)
+     - Amplify-phase loop
    * - GBW_MHZ
      - 70
      - OTA gain-bandwidth in the amplify phase
+     - Amplify-phase loop
    * - SLEW_V_US
      - 100
-     - OTA slew rate (V/µs)
+     - Largest rate of the differential output (V/µs)
+     - Forced-code MDAC run, full-scale step
    * - TAU_TRACK_NS, TAU_COMP_NS
      - 0.5, 0.5
      - Tracking time constants of the MDAC and comparator inputs
+     - Tracking AC run through 50 Ω
    * - NOISE_UV
      - 0
-     - Input-referred noise added to each sample (µVrms)
+     - Input-referred noise added to each sample (µVrms); the model bench
+       sets it only for the SNDR run
+     - Noise bench estimate (.noise plus sampled kT/C)
    * - TH0_MV to TH5_MV
      - −375 to 375
-     - Comparator thresholds at the pins, 150 mV apart
+     - Comparator thresholds at the pins
+     - Sub-ADC threshold search in the stage timing
    * - OS0_MV to OS5_MV
      - 0
-     - Comparator offsets on top of the thresholds
+     - Offsets added to the thresholds (the DR8 runs move them by ±54 mV)
+     - none
    * - T_CODE_NS
      - 2
      - Delay from the PH1 fall to a new code
+     - none
+
+The model samples at the PH1E fall, the MDAC and the comparators each
+following the pins with its own time constant. The comparators decide on
+their sample at the PH1 fall. In PH2 the residue is::
+
+   vout = (CS·vs − CD·D·VREF + CF·err(D)) / (CF + (CS + CP)/A(vout))
+
+with 1/A growing with vout² from its value at zero output to its value at
+±0.6 V, reached by slewing and then a single pole at β·GBW. The output is
+held at VCM while OTARST is high and outside PH2.
 
 6.3 Agreement and spectrum
 --------------------------
 
-The model bench compares the model with the transistors on the residue
-error at the input over a staircase, and runs the model with an ideal 8-bit
-back end on a coherent sine for the SNDR at 10 bits. Their rows are in
-section 4. The model bench is not built yet and stands in the pending list,
-so no run holds its records so far. Once it does, `make datasheet` draws the
-residue transfer of the transistors with the model over it
-(residue_transfer.png) and the model's output spectrum (model_spectrum.png)
-from its records at tt, and both belong in this section.
+The model bench runs the transistor stage and the model on the same 16
+levels of the full-scale staircase from −600 to +600 mV (80 mV apart), each
+from power-down, and compares their residue errors referred to the input,
+level by level. It then runs the model alone with an ideal 8-bit back end on
+a coherent full-scale sine (251 cycles in 1024 samples, 0.59 V) for the
+SNDR at 10 bits, and runs DR8 on the model: a full-scale sine near 1.25 MHz
+(511 cycles in 1024 samples) with every threshold moved by +54 mV and then
+by −54 mV, whose residue must stay within VREF. The figures are in section
+4 (rows model_agreement, sndr and dr8_model).
+
+AGREEMENT_TEXT
+
+.. figure:: residue_transfer.png
+
+   Residue transfer at tt: transistor stage on 16 levels (core extracted)
+   and the model on a 241-level ramp, model bench of the CI run named in
+   section 4.
+
+.. figure:: model_spectrum.png
+
+   Output spectrum of the model with an ideal back end at tt, model bench of
+   the CI run named in section 4.
 
 7. Layout
 =========

@@ -215,6 +215,10 @@ proc datasheet::tables_file {run record path} {
             model {
                 lappend meanings "\"Model\" means the real-number model."
             }
+            "model and core extracted" {
+                lappend meanings "\"Model and core extracted\" means the real-number model\
+                    compared with the whole stage on transistors, core extracted."
+            }
             "* logic" {
                 lappend meanings "\"$label\" means the logic simulation or the digital flow of\
                     [lindex $label 0]."

@@ -393,3 +393,52 @@ shorted strip.
 Magic exits 0 after a Tcl error, so a failing layout script left the previous
 GDS in place and the build went on. The Makefile removes the GDS before Magic
 runs and fails when none is written.
+
+7. Model
+========
+
+7.1 DAC error of each code
+--------------------------
+
+The first model took the capacitor ratio from the array's AC run, the gain
+from the loop and the thresholds from the sub-ADC search, and agreed with
+the transistors within 0.20 mV at tt and 0.26 mV at ff_hot. Its residue
+errors grew with the code D as the ratio predicts, by 0.03 mV a level at
+tt, while the transistors' held about 0.2 mV for every code but zero, of
+the sign of -D. The forced-code MDAC run, with the input at D*VREF/4 where
+the OTA gain drops out, shows the same pattern on the MDAC alone (0.15 mV
+for D = 1, 0.06 mV for D = 2 and 0.12 mV for D = 3 at tt), so it comes from
+the switching of the DAC units in PH2 and not from the ratio. That run now
+gives the model one DAC error for each code, and the model agrees within
+0.11 mV at tt, 0.07 mV at ss_cold and 0.20 mV at ff_hot (model bench, core
+extracted). The rest, up to 0.1 mV at tt and 0.2 mV at ff_hot, comes with
+the sub-ADC: the forced-code run with the sub-ADC on the same input and
+references, run once at tt outside CI, read 0.27 mV at D = 3 and 0.24 mV at
+D = 1 against 0.12 and 0.15 mV for the MDAC alone. It is left to the
+agreement margin.
+
+7.2 Error lines that were figures
+---------------------------------
+
+The model bench first stopped on its forced-code MDAC run, because it took
+every log line starting with "error" for an ngspice error, and the run
+prints error_pos_fs_mv and its kin. An error line must now read "error" and
+a colon.
+
+7.3 Wrappers included from the run folder
+-----------------------------------------
+
+The wrappers include one another by paths from the project's root, so the
+model bench's whole-stage deck, run in its own folder, could not find
+vs_mdac.spice. The bench links the project's netlist folder into its run
+folder.
+
+7.4 Model testbench run time
+----------------------------
+
+The first model testbench recomputed the whole staircase at every input
+update and updated the input every 0.5 ns through the run, so a ramp of 241
+levels took minutes. The level is now found from the time directly, and the
+input is updated every 0.5 ns only in the 25 ns before each PH1E fall, where
+both tracks take their sample. The records were the same and the sine run
+fell from 14 s to 4 s.

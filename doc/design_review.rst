@@ -182,8 +182,9 @@ vs_cmfb extracted and the rest on the schematic.
      - LVT track and tap gates (2 kΩ worst at ss_cold), a 4 kΩ ladder whose
        slowest mode decays before the strobe, STRB on the P1 fall 5 ns after
        P1E at every corner, and a sharp strobe edge from a buf_8.
-     - subadc bench, project row subadc_threshold (worst of six thresholds,
-       found to 1 mV by bisection, at most 10 mV) at every corner: 4.8, 4.2 and 5.3 mV at tt, ss_cold and ff_hot
+     - sub-ADC threshold search of the model bench, project row
+       subadc_threshold (worst of six thresholds, found to 1.5 mV by
+       bisection, at most 10 mV) at every corner: 4.8, 4.2 and 5.3 mV at tt, ss_cold and ff_hot
    * - FC2
      - high
      - The gate-side reset switches measure 1.9 MΩ at ss_cold, so a
@@ -218,8 +219,8 @@ vs_cmfb extracted and the rest on the schematic.
      - The staircase runs from -600 to +600 mV. A code error now allows an
        input beyond the sagged VREF to carry the residue beyond VREF by four
        times its excess. A forced-code MDAC bench puts the residue at ±0.6 V.
-     - stage bench at every corner; mdac bench, project row
-       residue_error_full_swing (at most 0.6 mV): 0.16, 0.16 and 0.19 mV at tt, ss_cold and ff_hot
+     - stage bench at every corner; forced-code MDAC run of the model bench,
+       project row residue_error_full_swing (at most 0.6 mV): 0.16, 0.16 and 0.19 mV at tt, ss_cold and ff_hot
    * - FC6
      - high
      - OTA gain at ±0.6 V output of 60.9 dB at ss, 85 °C, 1.71 V.

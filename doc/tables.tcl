@@ -38,10 +38,21 @@ proc tables::read_config {path kind {root {}}} {
     set section {}
     set table {}
     set number 0
+    set partial {}
     foreach line [split $text \n] {
         incr number
         set line [string trim $line]
         if {$line eq {} || [string index $line 0] eq "#"} {
+            continue
+        }
+
+        # An array may run over several lines
+        if {$partial ne {}} {
+            set line "$partial $line"
+            set partial {}
+        }
+        if {[regexp {^[A-Za-z_][A-Za-z0-9_]*\s*=\s*\[} $line] && [open_brackets $line] > 0} {
+            set partial $line
             continue
         }
         if {[regexp {^\[\[?\s*([^\]]*?)\s*\]\]?\s*(#.*)?$} $line -> name]} {
@@ -73,10 +84,29 @@ proc tables::read_config {path kind {root {}}} {
         }
         dict set table $key [toml_value $value "$path, line $number"]
     }
+    if {$partial ne {}} {
+        error "$path: unclosed array at the end of the file"
+    }
     if {$table ne {}} {
         lappend own $table
     }
     return [concat $included $own]
+}
+
+# Square brackets opened and not closed in a line, outside strings
+proc tables::open_brackets {line} {
+    set depth 0
+    set quoted 0
+    foreach char [split $line {}] {
+        if {$char eq "\""} {
+            set quoted [expr {!$quoted}]
+        } elseif {!$quoted && $char eq "\["} {
+            incr depth
+        } elseif {!$quoted && $char eq "\]"} {
+            incr depth -1
+        }
+    }
+    return $depth
 }
 
 proc tables::read_specs {path {root {}}} {

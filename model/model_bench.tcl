@@ -112,8 +112,9 @@ if {[file exists netlist]} {
 }
 
 # Cheap block runs first. A comparator whose tap pair lies outside the
-# threshold search window can't be found by the search, so the bench stops
-# before it with the tap figures printed.
+# threshold search window can't be found by the search, so the bench ends
+# there with the tap figure printed and no model figures, which fails every
+# model row.
 set window [regexp -inline {let window = ([0-9.eE+-]+)} [read_text $root/bench/subadc.sp]]
 if {[llength $window] != 2} {
     fail "bench/subadc.sp sets no search window"
@@ -132,8 +133,9 @@ foreach block {track array loop noise subadc mdac} {
             }
             puts "tap_error_mv = [dict get $figures tap_error_mv]"
             if {[dict get $figures tap_error_mv] > $window_mv} {
-                fail [format "a comparator sits %.1f mV from its ideal tap difference, outside the %.0f mV threshold search window, so no model is made" \
+                puts [format "no model is made: a comparator sits %.1f mV from its ideal tap difference, outside the %.0f mV threshold search window" \
                     [dict get $figures tap_error_mv] $window_mv]
+                exit 0
             }
         }
         subadc {

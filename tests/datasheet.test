@@ -70,6 +70,15 @@ test summary-empty {no figures fail} -body {
 #==============================================================================
 # Table rows from files
 #==============================================================================
+test config-multiline-array {an array that runs over lines is read whole} -body {
+    set bench [lindex [tables::read_config [case datasheet_config_multiline.toml] bench $::root] 0]
+    list [dict get $bench cell] [dict get $bench minutes]
+} -result {{vs_mdac_array vs_ota vs_cmfb} 40}
+
+test config-unclosed-array {an array that never closes fails} -body {
+    tables::read_config [case datasheet_config_unclosed.toml] bench $::root
+} -returnCodes error -match glob -result {*unclosed array*}
+
 test rows-from-files {residue error row from values.csv and the included limits} -body {
     pick [row_named [rows_of] residue_error] min typ max limit unit conditions netlist
 } -result [list 0.145 0.241 0.370 "\u2264 0.6" mV {tt, ss_cold, ff_hot} schematic]

@@ -71,7 +71,11 @@ Two commands do all the set-up:
     make stage CORNER=tt      # builds the sequencer netlist and the layouts, runs the stage bench at one corner
     make test                 # measurement tests, build from source, signoff run on every configuration
 
-`make wake` runs the wake-up bench, `make corners` the stage bench at every corner, and `make -k -j crossings` every bench at both crossings. `make layout` draws the three core blocks into build/layout, and `make extract` writes their extracted netlists into build/extracted. `make datasheet` rewrites the tables and plots of the datasheet in doc/ from the last signoff run in build/signoff/valor_stage, which `make test` writes, and redraws the layout pictures from build/layout with `$PYTHON_EXE layout/plot_layout.py`. It fails and names the input when a record, a column or a layout is missing, so its two model plots fail until the model bench runs. `make model` is not built yet and fails with a message.
+`make wake` runs the wake-up bench, `make corners` the stage bench at every corner, and `make -k -j crossings` every bench at both crossings. `make layout` draws the three core blocks into build/layout, and `make extract` writes their extracted netlists into build/extracted.
+
+`make model` runs the model bench at one corner (`CORNER=tt` by default) and prints its figures. The bench simulates the array, the amplify-phase loop, the input tracking, the noise, the sub-ADC threshold search and a forced-code MDAC run through the netlists that signoff gives it (the drawn core extracted), turns their figures into the parameters of the real-number model (model/model_params.tcl), runs the transistor stage and the model on the same 16 staircase levels and prints their agreement, then runs the model alone with an ideal back end for the SNDR and for DR8. Its files stay in build/model/sim-CORNER. The model itself, model/vs_stage_model.sv, has the stage's pins and is described in the datasheet, section 6.
+
+`make datasheet` rewrites the tables and plots of the datasheet in doc/ from the last signoff run in build/signoff/valor_stage, which `make test` writes, and redraws the layout pictures from build/layout with `$PYTHON_EXE layout/plot_layout.py`. It fails and names the input when a record, a column or a layout is missing.
 
 Each drawn block has a configuration of kind analog of its own (signoff/vs_mdac_array.toml, signoff/vs_ota.toml, signoff/vs_cmfb.toml), with DRC in the kit's KLayout deck and in Magic's full rules, LVS, extraction and one row on that block alone. Each passed in the same CI run:
 
@@ -83,7 +87,7 @@ Each drawn block has a configuration of kind analog of its own (signoff/vs_mdac_
 
 The planted layout fault of the CMFB, one CC drawn 21.2 µm long, was caught by LVS.
 
-The project needs these tools on the PATH, as the machine image provides them: `signoff` (the project's sign-off, whose last line SIGNOFF PASS is the only sign-off), ngspice 45, Magic, netgen, KLayout, Yosys with read_slang, OpenROAD with the OpenROAD flow scripts in `$FLOW_HOME`, Icarus Verilog, and tclsh 8.6 with tcllib. The SKY130A kit must be in `$PDK_ROOT`, and `$PYTHON_EXE` must have the klayout module for the layout pictures. `.ci/run` installs make, tcl, tcllib and rsync from the distribution, checks for the rest, prints `signoff/pending` and calls `make test`.
+The project needs these tools on the PATH, as the machine image provides them: `signoff` (the project's sign-off, whose last line SIGNOFF PASS is the only sign-off), ngspice 45, Magic, netgen, KLayout, Yosys with read_slang, OpenROAD with the OpenROAD flow scripts in `$FLOW_HOME`, Icarus Verilog, tclsh 8.6 with tcllib, and ImageMagick's `convert` with the DejaVu fonts for the datasheet's plots. The SKY130A kit must be in `$PDK_ROOT`, and `$PYTHON_EXE` must have the klayout module for the layout pictures. `.ci/run` installs make, tcl, tcllib, rsync, ImageMagick and the DejaVu fonts from the distribution, checks for the rest, prints `signoff/pending`, calls `make test` and then `make datasheet`.
 
 ## Run time
 

@@ -112,11 +112,20 @@ let ideal[2] = -0.075
 let ideal[3] = 0.075
 let ideal[4] = 0.225
 let ideal[5] = 0.375
-let window = 0.012
-let lower = ideal - window
-let upper = ideal + window
-let decision = vector(6)
 let vref = 0.6
+let centre = ideal
+
+* The ladder current lowers the reference at the pins, so the window is
+* centred on the ideal places at the pins' reference of the operating point.
+op
+let vref = v(vrefp) - v(vrefn)
+let centre = ideal * vref / 0.6
+destroy
+echo "search_vref_v = $&vref"
+let window = 0.012
+let lower = centre - window
+let upper = centre + window
+let decision = vector(6)
 let pass = 0
 while pass < 3
   let mid = (lower + upper) / 2
@@ -168,10 +177,10 @@ let error = 1e3 * (found - ideal * vref / 0.6)
 let clipped = 0
 let k = 0
 while k < 6
-  if upper[k] >= ideal[k] + window - 1e-6
+  if upper[k] >= centre[k] + window - 1e-6
     let clipped = clipped + 1
   end
-  if lower[k] <= ideal[k] - window + 1e-6
+  if lower[k] <= centre[k] - window + 1e-6
     let clipped = clipped + 1
   end
   let k = k + 1

@@ -257,8 +257,8 @@ extracted array alone costs about 15 %). Over 12 periods two thirds of the
 time points fall in the 10 ns around the P1E fall and in the 5 ns around
 each PH2 edge, where six comparators, their latches, the decode and the DAC
 switch at once, and device evaluation takes three quarters of the time.
-Three attempts to meet the budget are recorded in doc/attempts (ci_time-1
-to ci_time-3): looser error control, other tolerances and integration
+Three attempts to meet the budget are recorded as "Stage run CPU time",
+attempts 1 to 3: looser error control, other tolerances and integration
 methods, and device bypass. Every setting that met the budget moved the
 residue error by 0.08 to 0.64 mV, so none was kept.
 

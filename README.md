@@ -102,9 +102,10 @@ In the `.ci/run` on a clean clone of commit a4fa853 (8 cores) the whole run took
 | netlist/ | One subcircuit a file: leaf blocks and the wrappers vs_mdac, vs_subadc, vs_stage |
 | layout/ | Magic Tcl scripts of the drawn core, and the script of the layout pictures |
 | rtl/ | vs_seq.sv, the wake-up sequencer |
-| bench/ | ngspice decks of the benches, and the sequencer's Icarus testbenches |
-| meas/ | Tcl measurement scripts run after the stage and wake benches, and the spectrum of the datasheet |
+| bench/ | ngspice decks of the benches and of the model bench's block runs, the model testbench and the sequencer's Icarus testbenches |
+| model/ | vs_stage_model.sv, the real-number model of the stage, its parameter script and the model bench |
+| meas/ | Tcl measurement scripts run after the stage and wake benches, the model's agreement, back end and SNDR, and the spectrum of the datasheet |
 | flow/ | Sequencer synthesis, CDL netlist and the stock OpenROAD flow |
 | signoff/ | The stage configuration, one configuration a drawn block, the locked limits and the pending list |
 | tests/ | tcltest files, with their cases and the planted faults |
-| doc/ | Datasheet with its generated tables and plots and the Tcl scripts that make them, design review table, design notes and layout pictures |
+| doc/ | Datasheet with its generated tables and plots and the Tcl scripts that make them, design review table, design notes, layout pictures, and the records of the attempts at the stage run's CPU budget (doc/attempts) |

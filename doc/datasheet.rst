@@ -223,7 +223,7 @@ comes from the model, the schematic or the extracted core.
 
 The benches also print figures that the tables above do not hold, and
 those are given at each corner in sections 4.1, 4.2 and 5. They are from
-the signoff run of commit a4fa853, with vs_mdac_array, vs_ota and vs_cmfb
+the signoff run of commit 0c3e195, with vs_mdac_array, vs_ota and vs_cmfb
 simulated from their extracted layouts (capacitance only) and the other
 blocks from their schematics with junction areas and estimated wire loads.
 
@@ -379,10 +379,12 @@ gate. bench/model_tb.sv is the example testbench:
    vvp -n model_tb.vvp
 
 The synthesised netlist build/seq/vs_seq.v (written by `make seq`) can
-replace rtl/vs_seq.sv. The testbench writes a staircase record in the stage
-bench's columns by default, and one record a conversion with
-``-Pmodel_tb.MODE=\"SINE\"``. Its parameters are listed at the top of the
-file.
+replace rtl/vs_seq.sv. The testbench drives a full-scale staircase by
+default, or a coherent sine with ``-Pmodel_tb.MODE=\"SINE\"``, and writes one
+record a conversion after READY (sample time, input, code, residue and
+reference) to the file that RECORDS names. With TABLE set it also writes a
+waveform table in the stage bench's columns, which the stage bench's
+measurement reads. Its parameters are listed at the top of the file.
 
 6.2 Parameters
 --------------
@@ -475,7 +477,17 @@ SNDR at 10 bits, and runs DR8 on the model: a full-scale sine near 1.25 MHz
 by −54 mV, whose residue must stay within VREF. The figures are in section
 4 (rows model_agreement, sndr and dr8_model).
 
-AGREEMENT_TEXT
+In the CI run named in section 4 the model agrees with the transistors within
+0.111 mV at tt, 0.074 mV at ss_cold and 0.195 mV at ff_hot, against a limit
+of 0.3 mV. With the noise of the noise bench added to each sample (107 to
+124 µV), its SNDR with an ideal back end is 61.2 to 61.4 dB. With every
+threshold moved by 54 mV either way, the residue on the 1.25 MHz sine peaks
+at 93.2 % of VREF at every corner. The largest differences come at codes
+other than zero, where the stage reads up to 0.1 mV more than the
+forced-code MDAC run from which the model takes its DAC errors, and at the
+outer codes at ff_hot, where the stage's error grows with the output swing
+somewhat faster than the loop's gain at ±0.6 V predicts (design notes,
+7.1).
 
 .. figure:: residue_transfer.png
 
@@ -495,7 +507,7 @@ The multiplying DAC core is drawn by one Magic Tcl script a block from the
 kit's device generators (layout/). Each block has its own sign-off
 configuration with DRC in the kit's KLayout deck and in Magic's full rules,
 LVS against its netlist, and one row on the block alone. The blocks and the
-figures of the signoff run of commit a4fa853 are given below.
+figures of the signoff run of commit 0c3e195 are given below.
 
 .. list-table::
    :header-rows: 1

@@ -411,11 +411,13 @@ for D = 1, 0.06 mV for D = 2 and 0.12 mV for D = 3 at tt), so it comes from
 the switching of the DAC units in PH2 and not from the ratio. That run now
 gives the model one DAC error for each code, and the model agrees within
 0.11 mV at tt, 0.07 mV at ss_cold and 0.20 mV at ff_hot (model bench, core
-extracted). The rest, up to 0.1 mV at tt and 0.2 mV at ff_hot, comes with
-the sub-ADC: the forced-code run with the sub-ADC on the same input and
-references, run once at tt outside CI, read 0.27 mV at D = 3 and 0.24 mV at
-D = 1 against 0.12 and 0.15 mV for the MDAC alone. It is left to the
-agreement margin.
+extracted). The rest, up to 0.1 mV at tt, comes with the sub-ADC: the
+forced-code run with the sub-ADC on the same input and references, run once
+at tt outside CI, read 0.27 mV at D = 3 and 0.24 mV at D = 1 against 0.12
+and 0.15 mV for the MDAC alone. At ff_hot the stage's error also grows with
+the output swing faster than the loop's gain at ±0.6 V predicts: at D = -3
+the difference is 0.10 mV near zero residue and 0.20 mV at -619 mV. Both
+are left to the agreement margin.
 
 7.2 Error lines that were figures
 ---------------------------------
@@ -442,3 +444,18 @@ levels took minutes. The level is now found from the time directly, and the
 input is updated every 0.5 ns only in the 25 ns before each PH1E fall, where
 both tracks take their sample. The records were the same and the sine run
 fell from 14 s to 4 s.
+
+7.5 Threshold search window off centre
+--------------------------------------
+
+To save CPU time the threshold search went from four halvings of its window
+to three, and in the next CI run it reported the -375 mV threshold of
+ff_hot as clipped. The window was centred on the ideal places at a 0.6 V
+reference, while the ladder current lowers the reference at the pins to
+0.593 V and the thresholds with it, by 4.4 mV at ±375 mV. With a 5.5 mV
+threshold error on top, the threshold lay 10 mV from the centre, in the last
+3 mV cell of the ±12 mV window. The search now takes the reference from an
+operating point first and centres each window on the ideal place at that
+reference, and it finds the same threshold 4.5 mV from its place (ff_hot,
+within 1.5 mV).
+

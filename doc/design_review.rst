@@ -93,8 +93,10 @@ means that no run covers the finding so far.
      - Comparators sample at the P1E fall like the MDAC; LVT transmission
        gates and an LVT top-plate switch give τ of about 1.5 ns at ss_cold.
      - subadc_dynamic bench on transistors at ss_cold (FC3): 1.6 mV between
-       the sampled inputs of the sub-ADC and the MDAC. The model run with
-       moved thresholds is not built yet.
+       the sampled inputs of the sub-ADC and the MDAC. DR8 on the model
+       (project row dr8_model, every corner): a full-scale sine near
+       1.25 MHz with every threshold moved by +54 mV and by -54 mV keeps the
+       residue within 93.3 % of VREF (CI run of commit 0c3e195).
    * - DR9
      - low
      - Power-up with PD low leaves the sequencer flops in arbitrary states,
@@ -109,8 +111,10 @@ means that no run covers the finding so far.
        while one run stays under about 12 CPU-minutes.
      - Stage run held under 8 CPU-minutes with 32 levels; circuit faults
        aimed at short benches.
-     - README: 9.5 CPU-minutes for one stage run at tt, over budget and
-       listed as open; 1150 s of CI wall time and 123 CPU-minutes
+     - README: one stage run at tt over its 8 CPU-minute budget, listed as
+       out of reach after three recorded attempts; the model bench compares
+       on 16 levels; CI of commit 0c3e195 took 1314 s of wall time and
+       131.1 CPU-minutes
 
 2. Second review
 ================
@@ -184,7 +188,8 @@ vs_cmfb extracted and the rest on the schematic.
        P1E at every corner, and a sharp strobe edge from a buf_8.
      - sub-ADC threshold search of the model bench, project row
        subadc_threshold (worst of six thresholds, found to 1.5 mV by
-       bisection, at most 10 mV) at every corner: 4.8, 4.2 and 5.3 mV at tt, ss_cold and ff_hot
+       bisection, at most 10 mV) at every corner: 4.5 mV within 1.5 mV at
+       tt, ss_cold and ff_hot (CI run of commit 0c3e195)
    * - FC2
      - high
      - The gate-side reset switches measure 1.9 MΩ at ss_cold, so a

@@ -31,7 +31,7 @@ VINN  ----+-|-|--|--------------------------+ |   +---------+
 
 ## Results
 
-The table gives the figures of the specification's rows and the project's own rows. Every figure comes from the `signoff run signoff/valor_stage.toml` of `.ci/run` on a clean clone of commit a4fa853, and the last column says which netlist each figure comes from. "Core extracted" means that vs_mdac_array, vs_ota and vs_cmfb were simulated from their extracted layouts (capacitance only) and the other blocks of the bench from their schematics with junction areas and estimated wire loads. "Schematic" means that the bench holds no drawn block. signoff labels these rows "met on the schematic", because the stage configuration is of kind models and holds blocks that are not drawn; its run folders show the three drawn blocks taken from Magic's extraction. Later commits change only documents. The worst corner is taken over tt, ss_cold and ff_hot. The real-number model and two of the four planted faults are not built yet, and they stand in `signoff/pending`.
+The table gives the figures of the specification's rows and the project's own rows. Every figure comes from the `signoff run signoff/valor_stage.toml` of `.ci/run` on a clean clone of commit 0c3e195, which ended in SIGNOFF PASS for the stage and for each drawn block, and the last column says which netlist each figure comes from. "Core extracted" means that vs_mdac_array, vs_ota and vs_cmfb were simulated from their extracted layouts (capacitance only) and the other blocks of the bench from their schematics with junction areas and estimated wire loads. "Schematic" means that the bench holds no drawn block, and "model" that the figure comes from the real-number model. signoff labels these rows "met on the schematic", because the stage configuration is of kind models and holds blocks that are not drawn; its run folders show the three drawn blocks taken from Magic's extraction. Later commits change only documents. The worst corner is taken over tt, ss_cold and ff_hot.
 
 | Row | Limit | tt | Worst (corner) | Bench | Netlist |
 |---|---|---|---|---|---|
@@ -44,25 +44,29 @@ The table gives the figures of the specification's rows and the project's own ro
 | Comparator offset sigma, 40 mismatch samples | ≤ 12 mV | 6.3 mV | (tt only) | offset | schematic |
 | OTA phase margin, amplify phase | ≥ 60° | 84.4° | 83.4° (ff_hot) | loop | core extracted |
 | CMFB phase margin | ≥ 45° | 84.4° | 84.3° (ff_hot) | loop | core extracted |
-| Bias settling after power-down release | ≤ 1.5 µs | 0.416 µs | 0.439 µs (ss_cold) | bias | core extracted |
-| Sequencer bench failures, unknown outputs after reset | 0, 0 | 0, 0 | (one run) | sequencer | RTL and gate netlist |
+| Bias settling after power-down release | ≤ 1.5 µs | 0.416 µs | 0.438 µs (ss_cold) | bias | core extracted |
+| Model against transistors, residue error referred to input, 16 levels | ≤ 0.3 mV | 0.111 mV | 0.195 mV (ff_hot) | model | model and core extracted |
+| Sequencer bench failures, unknown outputs after reset | 0, 0 | 0, 0 | (one run) | sequencer | stage model with the RTL and with the gate netlist; reset test on both |
 | Sequencer route violations | 0 | 0 | (one run) | sequencer_flow | routed gate netlist |
 | Sequencer setup and hold slack, slow and fast, 5 % derate | ≥ 0 ns | 316.0, 1.31, 318.5, 0.30 ns | (one run) | sequencer_flow | routed gate netlist |
-| Residue error at 4 MS/s (stretch) | ≤ 0.6 mV | 0.255 mV | 0.361 mV (ff_hot) | stage | core extracted |
-| Model agreement | ≤ 0.3 mV | not built | | model |  |
-| SNDR at 10 bits (stretch) | ≥ 58 dB | not built | | model |  |
-| Summing-node step as P1E opens, each side (project row) | ≤ 1.0 mV | 0.161 mV | 0.765 mV (ff_hot) | pedestal | core extracted |
+| SNDR at 10 bits with an ideal back end (stretch) | ≥ 58 dB | 61.3 dB | 61.2 dB (ff_hot) | model | model |
+| Residue error at 4 MS/s (stretch) | ≤ 0.6 mV | 0.253 mV | 0.361 mV (ff_hot) | stage | core extracted |
+| Summing-node step as P1E opens, each side (project row) | ≤ 1.0 mV | 0.176 mV | 0.765 mV (ff_hot) | pedestal | core extracted |
 | Comparator trip point against its taps, no mismatch (project row) | ±10 mV | -0.1 mV | +1.3 mV (ss_cold) | offset | schematic |
-| Worst sub-ADC threshold against its place, no mismatch (project row) | ≤ 10 mV | 4.8 mV | 5.3 mV (ff_hot) | subadc | core extracted |
-| Residue error at ±0.6 V output, codes forced (project row) | ≤ 0.6 mV | 0.163 mV | 0.191 mV (ff_hot) | mdac | core extracted |
+| Worst sub-ADC threshold against its place, no mismatch, within 1.5 mV (project row) | ≤ 10 mV | 4.5 mV | 4.5 mV (all) | model (sub-ADC search) | core extracted |
+| Tap pair of each comparator against its place, DC (project row) | ≤ 10 mV | 1.41 mV | 1.50 mV (ff_hot) | model (tracking and taps) | schematic sub-ADC |
+| Residue error at ±0.6 V output, codes forced (project row) | ≤ 0.6 mV | 0.163 mV | 0.191 mV (ff_hot) | model (forced-code MDAC) | core extracted |
+| Model residue peak, 1.25 MHz full-scale sine, thresholds moved ±54 mV (project row, DR8) | ≤ 100 % of VREF | 93.3 % | 93.3 % (all) | model | model |
 | Code errors on samples alternating between ±0.55 V (project row) | 0 | | 0 (ss_cold only) | subadc_dynamic | core extracted |
 | Sub-ADC against MDAC sampled input, 1.25 MHz full-scale sine (project row) | ≤ 20 mV | | 1.6 mV (ss_cold only) | subadc_dynamic | core extracted |
 | OTA gain at ±0.6 V output, 85 °C and 1.71 V (project row) | ≥ 70 dB | 72.7 dB | 72.3 dB (ss) | loop | core extracted |
 | OTA gain at ±0.6 V output, -20 °C and 1.71 V (project row) | ≥ 70 dB | 76.6 dB | 76.4 dB (ff) | loop | core extracted |
 
-The planted fault of the array, its dummies driven by the switch gate itself, raised the pedestal above its limit and was caught in the same run.
+The model bench simulates its block runs through the same netlists as the stage bench. Its agreement row compares the model with the whole stage on transistors, core extracted, on the same 16 levels, and its SNDR and DR8 rows come from the model alone, with the parameters of the same corner.
 
-The crossings (ss at 85 °C and 1.71 V, ff at -20 °C and 1.71 V) were run once outside CI with `make -k -j crossings`. Their figures are in the design review, section 4, and every row holds there.
+All three planted faults of the stage were caught in the same run. The array's dummies driven by the switch gate itself raised the pedestal to 13.0 to 22.6 mV. The +75 mV comparator wired to the tap pair of the +225 mV comparator put its taps 147.4 to 147.8 mV from their place, which the model bench reads before its threshold search (ladder tap row), so no model was made. A sequencer that counts seven edges failed 3399 of 11334 checks of the sequencer bench on the RTL, as many on the gate netlist, and 8 of 66 on transistors.
+
+The crossings (ss at 85 °C and 1.71 V, ff at -20 °C and 1.71 V) were run once outside CI with `make -k -j crossings`. Their figures are in the design review, section 4, and every row holds there. That run predates the model bench and ran the sub-ADC search and the forced-code MDAC run as benches of their own.
 
 ## Set-up and use
 
@@ -93,7 +97,7 @@ The project needs these tools on the PATH, as the machine image provides them: `
 
 The stage and wake benches run at reltol 1e-3 with trtol 1 and steps of up to 10 ns. In a one-time comparison at tt, on the schematic before the core was drawn, this gave the same 33 codes as reltol 1e-4 with 0.5 ns steps, and residue errors within 0.018 mV of it. The wake bench, compared once at tt with the core extracted, gave the same wake-up time, but its power-down current reads about 0.1 µA high at these settings (0.128 against 0.020 µA), so the power-down figures in the table are pessimistic (design notes, 4.1).
 
-In the `.ci/run` on a clean clone of commit a4fa853 (8 cores) the whole run took 1150 s of wall time and 122.9 CPU-minutes (user and system of every child, as `.ci/run` prints them), against an aim of 30 minutes and a budget of 150 CPU-minutes, so a machine with 2 cores needs at least 62 of its 120 minutes. One stage run at tt, rerun alone on the same machine with `signoff sim` on commit 29cfd42, whose stage bench and circuits are those of a4fa853, took 9.5 CPU-minutes against a budget of 8. That budget is missed and stands in `signoff/pending` as ci_time. The design notes (4.4) list the settings that were tried and why they were rejected.
+In the `.ci/run` on a clean clone of commit 0c3e195 (8 cores) the whole run took 1314 s of wall time and 131.1 CPU-minutes (user and system of every child, as `.ci/run` prints them), against an aim of 30 minutes and a budget of 150 CPU-minutes, so a machine with 2 cores needs at least 66 of its 120 minutes. The six stage runs took about 59 minutes of it and the three model bench runs about 36 (from the times of their run folders, 8 runs side by side). One stage run at tt, rerun with `signoff sim` on commit 0c3e195 beside three other runs, took 9.6 CPU-minutes (9.5 alone on an earlier commit with the same circuits), against a budget of 8. That budget is missed and stands in `signoff/pending` as ci_time, with the records of three attempts to meet it (design notes, 4.4).
 
 ## Files
 

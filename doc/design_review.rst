@@ -322,6 +322,43 @@ vs_cmfb extracted and the other blocks on the schematic.
      - 0.034
      - 0.063
 
+The model bench was run once at both crossings on commit 0c3e195, outside
+CI, with `make -k -j2 crossing-model-hot crossing-model-cold` (core extracted for the
+transistor runs, model rows from the model):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 20 20
+
+   * - Figure
+     - Target
+     - ss, 85 °C, 1.71 V
+     - ff, -20 °C, 1.71 V
+   * - Model against transistors (mV)
+     - ≤ 0.3
+     - 0.080
+     - 0.152
+   * - SNDR at 10 bits, ideal back end (dB)
+     - ≥ 58
+     - 61.1
+     - 61.4
+   * - Residue peak with thresholds moved 54 mV (% of VREF)
+     - ≤ 100
+     - 93.2
+     - 93.2
+   * - Sub-ADC threshold, worst, within 1.5 mV (mV)
+     - ≤ 10
+     - 4.5
+     - 4.5
+   * - Tap pair of each comparator, DC (mV)
+     - ≤ 10
+     - 1.68
+     - 1.39
+   * - Residue error at ±0.6 V output, codes forced (mV)
+     - ≤ 0.6
+     - 0.177
+     - 0.169
+
 The first run of the MDAC full-swing bench at the hot crossing read 4.7 mV,
 because the bench then started with PD low and left the CMFB without its
 preset charge. The bench now starts in power-down like the stage, and the

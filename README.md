@@ -66,7 +66,7 @@ The model bench simulates its block runs through the same netlists as the stage 
 
 All three planted faults of the stage were caught in the same run. The array's dummies driven by the switch gate itself raised the pedestal to 13.0 to 22.6 mV. The +75 mV comparator wired to the tap pair of the +225 mV comparator put its taps 147.4 to 147.8 mV from their place, which the model bench reads before its threshold search (ladder tap row), so no model was made. A sequencer that counts seven edges failed 3399 of 11334 checks of the sequencer bench on the RTL, as many on the gate netlist, and 8 of 66 on transistors.
 
-The crossings (ss at 85 °C and 1.71 V, ff at -20 °C and 1.71 V) were run once outside CI with `make -k -j crossings`. Their figures are in the design review, section 4, and every row holds there. That run predates the model bench and ran the sub-ADC search and the forced-code MDAC run as benches of their own.
+The crossings (ss at 85 °C and 1.71 V, ff at -20 °C and 1.71 V) were run once outside CI with `make -k -j crossings`. Their figures are in the design review, section 4, and every row holds there. That run predates the model bench and ran the sub-ADC search and the forced-code MDAC run as benches of their own. The model bench was run at both crossings on commit 0c3e195: agreement 0.080 and 0.152 mV, SNDR 61.1 and 61.4 dB, and every row of its own holds.
 
 ## Set-up and use
 

@@ -102,8 +102,7 @@ set num_threads=1
 set noaskquit
 save v(nba) v(nca) v(pba) v(pca) v(nrefa) v(nbb) v(ncb) v(pbb) v(pcb) v(nrefb)
 + i(vvdda) i(vvcma) i(vvrefpa) i(vvrefna)
-* Steps of up to 5 ns: at tt every figure read the same as with 1 ns steps,
-* at two fifths of the CPU time.
+* Steps of up to 5 ns: at tt every figure read the same as with 1 ns steps.
 tran 1n $&tstop 0 5n
 linearize v(nba) v(nca) v(pba) v(pca) v(nrefa) v(nbb) v(ncb) v(pbb) v(pcb) v(nrefb) i(vvdda) i(vvcma) i(vvrefpa) i(vvrefna)
 let tt = time

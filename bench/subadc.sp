@@ -100,8 +100,8 @@ cresn resn 0 0.5p
 * Conversion k carries the present midpoint of threshold k and is read from
 * comparator k, which is high when the input lies above its threshold. Three
 * halvings of a +/-12 mV window leave 3 mV, and each threshold is read at the
-* middle of what is left, within 1.5 mV. A threshold outside the window fails the row,
-* which holds 10 mV, whatever its exact place.
+* middle of what is left, within 1.5 mV. A threshold outside the window
+* fails the row, which holds 10 mV, whatever its exact place.
 .control
 set num_threads=1
 save v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(vrefp) v(vrefn)

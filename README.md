@@ -31,7 +31,7 @@ VINN  ----+-|-|--|--------------------------+ |   +---------+
 
 ## Results
 
-The table gives the figures of the specification's rows and the project's own rows. Every figure comes from the `signoff run signoff/valor_stage.toml` of `.ci/run` on a clean clone of commit 0c3e195, which ended in SIGNOFF PASS for the stage and for each drawn block, and the last column says which netlist each figure comes from. "Core extracted" means that vs_mdac_array, vs_ota and vs_cmfb were simulated from their extracted layouts (capacitance only) and the other blocks of the bench from their schematics with junction areas and estimated wire loads. "Schematic" means that the bench holds no drawn block, and "model" that the figure comes from the real-number model. signoff labels these rows "met on the schematic", because the stage configuration is of kind models and holds blocks that are not drawn; its run folders show the three drawn blocks taken from Magic's extraction. Later commits change only documents. The worst corner is taken over tt, ss_cold and ff_hot.
+The table gives the figures of the specification's rows and the project's own rows. Every figure comes from the `signoff run signoff/valor_stage.toml` of `.ci/run` on a clean clone of commit 0c3e195, which ended in SIGNOFF PASS for the stage and for each drawn block, and the last column says which netlist each figure comes from. "Core extracted" means that vs_mdac_array, vs_ota and vs_cmfb were simulated from their extracted layouts (capacitance only) and the other blocks of the bench from their schematics with junction areas and estimated wire loads. "Schematic" means that the bench holds no drawn block, and "model" that the figure comes from the real-number model. signoff labels these rows "met on the schematic", because the stage configuration is of kind models and holds blocks that are not drawn; its run folders show the three drawn blocks taken from Magic's extraction. Later commits change only documents and the wording of two comments in bench decks (bias and sub-ADC), which no simulation reads. The worst corner is taken over tt, ss_cold and ff_hot.
 
 | Row | Limit | tt | Worst (corner) | Bench | Netlist |
 |---|---|---|---|---|---|

@@ -209,7 +209,9 @@ echo "beta = $&beta"
 echo "dc_gain_db = $&a0"
 echo "dc_loop_gain_db = $&t0"
 
-* OTA gain at +0.6 V and -0.6 V differential output
+* OTA gain and loop gain at +0.6 V and -0.6 V differential output
+* The loop gain takes both injections, as at zero output, because with the
+* voltage injection alone it reads the OTA's input loading as loop gain.
 foreach vs 0.6 -0.6
   alterparam vsd = $vs
   reset
@@ -218,17 +220,34 @@ foreach vs 0.6 -0.6
   alter @vinjn[acphase] = 180
   ac dec 10 100 1k
   let aodx = abs((v(outp)-v(outn))/(v(xn)-v(xp)))
-  let tvdx = abs((v(yp)-v(yn))/(v(xp)-v(xn)))
-  let gdb = 20*log10(aodx[0])
-  let ldb = 20*log10(tvdx[0])
+  let tvdx = -(v(yp)-v(yn))/(v(xp)-v(xn))
+  set vplot = $curplot
+  alter @vinjp[acmag] = 0
+  alter @vinjn[acmag] = 0
+  alter @iinjp[acmag] = 0.5
+  alter @iinjn[acmag] = 0.5
+  alter @iinjn[acphase] = 180
+  ac dec 10 100 1k
+  let tidx = (i(vinjp)-i(vinjn))/(1-i(vinjp)+i(vinjn))
+  alter @iinjp[acmag] = 0
+  alter @iinjn[acmag] = 0
+  let tvx = {$vplot}.tvdx
+  let tdx = abs((tvx*tidx-1)/(tvx+tidx+2))
+  let gdb = 20*log10({$vplot}.aodx[0])
+  let ldb = 20*log10(tdx[0])
+  let bx  = tdx[0]/{$vplot}.aodx[0]
   if $vs > 0
     echo "dc_gain_pos_db = $&gdb"
-    echo "dc_loop_gain_pos_db = $&ldb"
+    echo "loop_gain_pos_db = $&ldb"
+    echo "beta_pos = $&bx"
     set gain_pos = "$&gdb"
+    set loop_pos = "$&ldb"
   else
     echo "dc_gain_neg_db = $&gdb"
-    echo "dc_loop_gain_neg_db = $&ldb"
+    echo "loop_gain_neg_db = $&ldb"
+    echo "beta_neg = $&bx"
     set gain_neg = "$&gdb"
+    set loop_neg = "$&ldb"
   end
   op
   let vod = v(outp)-v(outn)
@@ -237,16 +256,20 @@ foreach vs 0.6 -0.6
   else
     echo "vod_neg_v = $&vod"
   end
-  alter @vinjp[acmag] = 0
-  alter @vinjn[acmag] = 0
 end
 
-* Lower of the two swing gains
+* Lower of the two swing gains, and of the two swing loop gains
 let gsw = $gain_pos
 let gneg = $gain_neg
 if gneg < gsw
   let gsw = gneg
 end
 echo "dc_gain_swing_db = $&gsw"
+let lsw = $loop_pos
+let lneg = $loop_neg
+if lneg < lsw
+  let lsw = lneg
+end
+echo "loop_gain_swing_db = $&lsw"
 .endc
 .end

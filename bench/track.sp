@@ -101,7 +101,7 @@ xsubc  vinpc vinnc vrefpc vrefnc vcm p1ec p1ebc trkc trkbc tapc tapbc strb pds
 *==============================================================================
 .control
 set num_threads=1
-save vinpm vinnm vinpms vinps vinns vinpss vrefpc vrefnc
+save vinpm vinnm vinpms vinnms vinps vinns vinpss vrefpc vrefnc
 + xsubc.xc0.ap xsubc.xc0.an xsubc.xc1.ap xsubc.xc1.an xsubc.xc2.ap xsubc.xc2.an
 + xsubc.xc3.ap xsubc.xc3.an xsubc.xc4.ap xsubc.xc4.an xsubc.xc5.ap xsubc.xc5.an
 op
@@ -154,5 +154,29 @@ echo "tau_track_ns = $&tau_track_ns"
 echo "tau_comp_ns = $&tau_comp_ns"
 echo "cin_mdac_ff = $&cin_mdac_ff"
 echo "cin_subadc_ff = $&cin_sub_ff"
+
+* Time constant of each MDAC side with both pins at one level, 0.6 to 1.2 V
+* in 150 mV steps. The input switches are weakest near mid-supply, so tau
+* follows the pin, and the model interpolates between these levels.
+* Each ac run makes a new plot, so the loop's vectors live in const.
+setplot const
+let levels = vector(5) * 0.15 + 0.6
+let k = 0
+while k < 5
+  let level = levels[k]
+  alter @vinpm[dc] = $&level
+  alter @vinnm[dc] = $&level
+  ac lin 1 $&fmeas $&fmeas
+  let ip = (v(vinpms) - v(vinpm)) / 50
+  let in = (v(vinnms) - v(vinnm)) / 50
+  let lead_p = ph(ip) - ph(v(vinpms))
+  let lead_n = ph(in) - ph(v(vinnms))
+  let tau_p = 1e9 * tan(pi/2 - lead_p) / (2 * pi * fmeas)
+  let tau_n = 1e9 * tan(pi/2 - lead_n) / (2 * pi * fmeas)
+  let mv = 1e3 * level
+  echo "tau_p{$&mv}_ns = $&tau_p"
+  echo "tau_n{$&mv}_ns = $&tau_n"
+  let k = k + 1
+end
 .endc
 .end

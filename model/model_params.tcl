@@ -13,7 +13,9 @@ namespace eval params {
     variable needed {
         array  {ct_p_ff ct_n_ff cp_p_ff cp_n_ff ratio_error_pct}
         loop   {dc_gain_db dc_gain_swing_db gbw_mhz beta}
-        track  {tau_track_ns tau_comp_ns tap_error_mv}
+        track  {tau_p600_ns tau_p750_ns tau_p900_ns tau_p1050_ns tau_p1200_ns
+                tau_n600_ns tau_n750_ns tau_n900_ns tau_n1050_ns tau_n1200_ns
+                tau_comp_ns tap_error_mv}
         mdac   {slew_v_us full_swing_error_mv dac_error_m3_mv dac_error_m2_mv dac_error_m1_mv
                 dac_error_0_mv dac_error_p1_mv dac_error_p2_mv dac_error_p3_mv}
         subadc {threshold_err0_mv threshold_err1_mv threshold_err2_mv threshold_err3_mv
@@ -103,9 +105,21 @@ proc params::derive {blocks} {
             error "loop figure $name = [dict get $loop $name] is not positive"
         }
     }
-    foreach {block name} {track tau_track_ns track tau_comp_ns mdac slew_v_us noise noise_uv} {
+    foreach {block name} {track tau_comp_ns mdac slew_v_us noise noise_uv} {
         if {[dict get [set $block] $name] <= 0} {
             error "$block figure $name = [dict get [set $block] $name] is not positive"
+        }
+    }
+
+    # Tracking time constant of each MDAC side at its pin, 0.6 to 1.2 V
+    set tau {}
+    foreach side {p n} {
+        foreach level {600 750 900 1050 1200} index {0 1 2 3 4} {
+            set value [dict get $track tau_${side}${level}_ns]
+            if {$value <= 0} {
+                error "track figure tau_${side}${level}_ns = $value is not positive"
+            }
+            lappend tau TAU_[string toupper $side]${index}_NS $value
         }
     }
 
@@ -139,7 +153,7 @@ proc params::derive {blocks} {
         GAIN_SWING_DB [dict get $loop dc_gain_swing_db] \
         GBW_MHZ       [dict get $loop gbw_mhz] \
         SLEW_V_US     [dict get $mdac slew_v_us] \
-        TAU_TRACK_NS  [dict get $track tau_track_ns] \
+        {*}$tau \
         TAU_COMP_NS   [dict get $track tau_comp_ns] \
         NOISE_UV      [dict get $noise noise_uv]]
     foreach k {0 1 2 3 4 5} ideal $ideal_thresholds {

@@ -25,8 +25,18 @@ module vs_stage_model #(
     parameter real GBW_MHZ       = 70.0,
     parameter real SLEW_V_US     = 100.0,
 
-    // Sampling
-    parameter real TAU_TRACK_NS  = 0.5,
+    // Sampling: the MDAC's tracking time constant of each side at its pin,
+    // at 0.6, 0.75, 0.9, 1.05 and 1.2 V
+    parameter real TAU_P0_NS     = 0.5,
+    parameter real TAU_P1_NS     = 0.5,
+    parameter real TAU_P2_NS     = 0.5,
+    parameter real TAU_P3_NS     = 0.5,
+    parameter real TAU_P4_NS     = 0.5,
+    parameter real TAU_N0_NS     = 0.5,
+    parameter real TAU_N1_NS     = 0.5,
+    parameter real TAU_N2_NS     = 0.5,
+    parameter real TAU_N3_NS     = 0.5,
+    parameter real TAU_N4_NS     = 0.5,
     parameter real TAU_COMP_NS   = 0.5,
     parameter real NOISE_UV      = 0.0,
     parameter int  SEED          = 1,
@@ -114,11 +124,58 @@ module vs_stage_model #(
     //--------------------------------------------------------------------------
     // Input tracking
     //--------------------------------------------------------------------------
-    // Both tracks follow the pins as first-order lags. The input is taken as
-    // linear between its updates, which is exact for a PWL source.
+    // Each MDAC side follows its own pin as a first-order lag whose time
+    // constant depends on the pin voltage, because the input switches are
+    // weakest near mid-supply:
+    //   dvp/dt = (VINP - vp) / tau_p(VINP),   dvn/dt = (VINN - vn) / tau_n(VINN)
+    // and the MDAC holds vp - vn. The sub-ADC follows the difference with one
+    // time constant. The input is taken as linear between its updates, which
+    // is exact for a PWL source, and each span takes tau at its mid-point.
+    localparam real V_TAU_LOW  = 0.6;
+    localparam real V_TAU_STEP = 0.15;
+
+    real tau_p [5];
+    real tau_n [5];
+
+    initial begin
+        tau_p[0] = TAU_P0_NS;
+        tau_p[1] = TAU_P1_NS;
+        tau_p[2] = TAU_P2_NS;
+        tau_p[3] = TAU_P3_NS;
+        tau_p[4] = TAU_P4_NS;
+        tau_n[0] = TAU_N0_NS;
+        tau_n[1] = TAU_N1_NS;
+        tau_n[2] = TAU_N2_NS;
+        tau_n[3] = TAU_N3_NS;
+        tau_n[4] = TAU_N4_NS;
+    end
+
+    // Linear between the levels, held at the end values outside them
+    function automatic real tau_at(input real v, input bit side_n);
+        real x;
+        int  k;
+        real low;
+        real high;
+        x = (v - V_TAU_LOW) / V_TAU_STEP;
+        if (x < 0.0)
+            x = 0.0;
+        if (x > 4.0)
+            x = 4.0;
+        k = $floor(x);
+        if (k > 3)
+            k = 3;
+        low  = side_n ? tau_n[k] : tau_p[k];
+        high = side_n ? tau_n[k + 1] : tau_p[k + 1];
+        return low + (high - low) * (x - k);
+    endfunction
+
     real vin;
+    real vinp_last  = 0.0;
+    real vinn_last  = 0.0;
     real vin_last   = 0.0;
     real t_last     = 0.0;
+    real track_p    = 0.0;
+    real track_n    = 0.0;
     real mdac_track = 0.0;
     real comp_track = 0.0;
     bit  mdac_on    = 1'b0;
@@ -139,12 +196,17 @@ module vs_stage_model #(
         real now;
         now = $realtime;
         vin = VINP - VINN;
-        if (mdac_on)
-            mdac_track = lag(mdac_track, vin_last, vin, now - t_last, TAU_TRACK_NS);
+        if (mdac_on) begin
+            track_p = lag(track_p, vinp_last, VINP, now - t_last, tau_at(0.5 * (vinp_last + VINP), 1'b0));
+            track_n = lag(track_n, vinn_last, VINN, now - t_last, tau_at(0.5 * (vinn_last + VINN), 1'b1));
+            mdac_track = track_p - track_n;
+        end
         if (comp_on)
             comp_track = lag(comp_track, vin_last, vin, now - t_last, TAU_COMP_NS);
-        vin_last = vin;
-        t_last   = now;
+        vinp_last = VINP;
+        vinn_last = VINN;
+        vin_last  = vin;
+        t_last    = now;
         mdac_on  = p1;
         comp_on  = p1e & ~pd_sync;
     endtask

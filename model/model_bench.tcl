@@ -244,22 +244,27 @@ foreach record $ramp {
 close $channel
 
 # SNDR with an ideal back end: a coherent full-scale sine with the stage's
-# noise
-set samples 1024
-set cycles 251
-set sine [run_model sine [dict create MODE \"SINE\" SAMPLES $samples CYCLES $cycles] {}]
-set channel [open backend.txt w]
-puts $channel "sample vin_v dout"
-set codes {}
-foreach record $sine {
-    set dout [model::backend_code [dict get $record code] [dict get $record res] [dict get $record vref]]
-    lappend codes $dout
-    puts $channel "[dict get $record sample] [dict get $record vin] $dout"
+# noise, at 613 kHz and again near Nyquist (1.248 MHz), where the tracking
+# of each side follows its pin
+proc sine_sndr {name backend samples cycles} {
+    set sine [run_model $name [dict create MODE \"SINE\" SAMPLES $samples CYCLES $cycles] {}]
+    set channel [open $backend w]
+    puts $channel "sample vin_v dout"
+    set codes {}
+    foreach record $sine {
+        set dout [model::backend_code [dict get $record code] [dict get $record res] [dict get $record vref]]
+        lappend codes $dout
+        puts $channel "[dict get $record sample] [dict get $record vin] $dout"
+    }
+    close $channel
+    if {[catch {model::sndr_db $codes $cycles} sndr]} {
+        fail "SNDR of $name: $sndr"
+    }
+    return $sndr
 }
-close $channel
-if {[catch {model::sndr_db $codes $cycles} sndr]} {
-    fail "SNDR: $sndr"
-}
+
+set sndr [sine_sndr sine backend.txt 1024 251]
+set sndr_nyquist [sine_sndr sine_nyquist backend_nyquist.txt 1024 511]
 
 # Design review DR8: a full-scale sine near 1.25 MHz with every threshold
 # moved by 54 mV each way
@@ -279,4 +284,5 @@ foreach shift {54.0 -54.0} {
 #==============================================================================
 puts [format "agreement_mv = %.4f" [expr {1e3 * [dict get $agreement worst]}]]
 puts [format "sndr_db = %.3f" $sndr]
+puts [format "sndr_nyquist_db = %.3f" $sndr_nyquist]
 puts [format "dr8_residue_pct = %.2f" $peak]

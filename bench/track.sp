@@ -156,8 +156,9 @@ echo "cin_mdac_ff = $&cin_mdac_ff"
 echo "cin_subadc_ff = $&cin_sub_ff"
 
 * Time constant of each MDAC side with both pins at one level, 0.6 to 1.2 V
-* in 150 mV steps. The input switches are weakest near mid-supply, so tau
-* follows the pin, and the model interpolates between these levels.
+* in 150 mV steps. The resistance of the input switches changes with the
+* pin's voltage, so tau follows the pin, and the model interpolates between
+* these levels.
 * Each ac run makes a new plot, so the loop's vectors live in const.
 setplot const
 let levels = vector(5) * 0.15 + 0.6

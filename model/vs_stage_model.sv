@@ -125,8 +125,8 @@ module vs_stage_model #(
     // Input tracking
     //--------------------------------------------------------------------------
     // Each MDAC side follows its own pin as a first-order lag whose time
-    // constant depends on the pin voltage, because the input switches are
-    // weakest near mid-supply:
+    // constant depends on the pin voltage, as the resistance of the input
+    // switches does:
     //   dvp/dt = (VINP - vp) / tau_p(VINP),   dvn/dt = (VINN - vn) / tau_n(VINN)
     // and the MDAC holds vp - vn. The sub-ADC follows the difference with one
     // time constant. The input is taken as linear between its updates, which

@@ -14,6 +14,15 @@ valor-stage MDAC array summing-node parasitic capacitance, amplify phase
 * and equal and opposite voltages on the outputs through unit 4. A common
 * drive would count the XP-XN coupling into unit 4.
 *
+* Five more copies give each unit on its own. The summing nodes are held at
+* an AC ground by 0 V sources, as the OTA holds them, so a source's current is
+* the charge that a unit moves per volt on its bottom plate, MIM and wiring
+* together. Each DAC unit in turn takes code UP under opposite voltages on the
+* references, and the copy with every unit on MID is taken away, because its
+* current comes from the reference lines alone, which are quiet in use. The
+* feedback unit is driven through opposite outputs, whose own lines do couple
+* in use and so stay in.
+*
 * The summing nodes float in PH2. A 1 GOhm resistor to VCM sets each one's
 * operating point and is 10^4 above the capacitive impedance at 1 MHz.
 
@@ -114,11 +123,54 @@ xarr4  vinp3 vinn3 vcm3 vrefp vrefn xp4 xn4 outp4 outn4 p1 p1e p2
 +      dlo dlo dmid dlo dlo dmid dlo dlo dmid vdd 0 vs_mdac_array
 
 *==============================================================================
+* Copies 5-9: each unit alone, summing nodes held
+*==============================================================================
+* Ideal sources, so that no series resistance divides a unit's current
+vsum   sum    0 0.9
+vcm5   vcm5   0 0.9
+vin5   vin5   0 0.9
+vout5  vout5  0 0.9
+vrefp5 vrefp5 0 1.2 ac 1
+vrefn5 vrefn5 0 0.6 ac 1 180
+voutp9 outp9  0 0.9 ac 1
+voutn9 outn9  0 0.9 ac 1 180
+
+* Copy 5: every unit on VCM
+vxp5   xp5 sum 0
+vxn5   xn5 sum 0
+xarr5  vin5 vin5 vcm5 vrefp5 vrefn5 xp5 xn5 vout5 vout5 p1 p1e p2
++      dlo dlo dmid dlo dlo dmid dlo dlo dmid vdd 0 vs_mdac_array
+
+* Copies 6-8: unit 1, 2 or 3 on UP
+vxp6   xp6 sum 0
+vxn6   xn6 sum 0
+xarr6  vin5 vin5 vcm5 vrefp5 vrefn5 xp6 xn6 vout5 vout5 p1 p1e p2
++      dmid dlo dlo dlo dlo dmid dlo dlo dmid vdd 0 vs_mdac_array
+
+vxp7   xp7 sum 0
+vxn7   xn7 sum 0
+xarr7  vin5 vin5 vcm5 vrefp5 vrefn5 xp7 xn7 vout5 vout5 p1 p1e p2
++      dlo dlo dmid dmid dlo dlo dlo dlo dmid vdd 0 vs_mdac_array
+
+vxp8   xp8 sum 0
+vxn8   xn8 sum 0
+xarr8  vin5 vin5 vcm5 vrefp5 vrefn5 xp8 xn8 vout5 vout5 p1 p1e p2
++      dlo dlo dmid dlo dlo dmid dmid dlo dlo vdd 0 vs_mdac_array
+
+* Copy 9: feedback unit, every DAC unit on VCM
+vxp9   xp9 sum 0
+vxn9   xn9 sum 0
+xarr9  vin5 vin5 vcm5 vrefp vrefn xp9 xn9 outp9 outn9 p1 p1e p2
++      dlo dlo dmid dlo dlo dmid dlo dlo dmid vdd 0 vs_mdac_array
+
+*==============================================================================
 * Run and measure
 *==============================================================================
 .control
 set num_threads=1
 save xp1 xn1 xp2 xn2 xp3 xn3 xp4 xn4
+save vxp5#branch vxn5#branch vxp6#branch vxn6#branch vxp7#branch vxn7#branch
+save vxp8#branch vxn8#branch vxp9#branch vxn9#branch
 ac lin 1 $&fmeas $&fmeas
 
 let omega = 2*pi*$&fmeas
@@ -141,5 +193,28 @@ echo "cp_ff = $&cp_ff"
 let ratio = mag(v(xp3)-v(xn3))/3/mag(v(xp4)-v(xn4))
 let ratio_error_pct = 100*(ratio-1)
 echo "ratio_error_pct = $&ratio_error_pct"
+
+* Each DAC unit against the feedback unit, each side, less one, in percent
+let unit_ratio_p1_pct = 100*(mag(vxp6#branch-vxp5#branch)/mag(vxp9#branch)-1)
+let unit_ratio_p2_pct = 100*(mag(vxp7#branch-vxp5#branch)/mag(vxp9#branch)-1)
+let unit_ratio_p3_pct = 100*(mag(vxp8#branch-vxp5#branch)/mag(vxp9#branch)-1)
+let unit_ratio_n1_pct = 100*(mag(vxn6#branch-vxn5#branch)/mag(vxn9#branch)-1)
+let unit_ratio_n2_pct = 100*(mag(vxn7#branch-vxn5#branch)/mag(vxn9#branch)-1)
+let unit_ratio_n3_pct = 100*(mag(vxn8#branch-vxn5#branch)/mag(vxn9#branch)-1)
+echo "unit_ratio_p1_pct = $&unit_ratio_p1_pct"
+echo "unit_ratio_p2_pct = $&unit_ratio_p2_pct"
+echo "unit_ratio_p3_pct = $&unit_ratio_p3_pct"
+echo "unit_ratio_n1_pct = $&unit_ratio_n1_pct"
+echo "unit_ratio_n2_pct = $&unit_ratio_n2_pct"
+echo "unit_ratio_n3_pct = $&unit_ratio_n3_pct"
+
+* Worst of the six
+let unit_ratio_error_pct = abs(unit_ratio_p1_pct)
+foreach name unit_ratio_p2_pct unit_ratio_p3_pct unit_ratio_n1_pct unit_ratio_n2_pct unit_ratio_n3_pct
+  if abs($name) > unit_ratio_error_pct
+    let unit_ratio_error_pct = abs($name)
+  end
+end
+echo "unit_ratio_error_pct = $&unit_ratio_error_pct"
 .endc
 .end

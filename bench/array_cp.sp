@@ -27,7 +27,9 @@ valor-stage MDAC array summing-node parasitic capacitance, amplify phase
 * operating point and is 10^4 above the capacitive impedance at 1 MHz.
 
 .param fmeas = 1meg
+.param funit = 100k
 .csparam fmeas = {fmeas}
+.csparam funit = {funit}
 
 *==============================================================================
 * Supplies and references
@@ -194,7 +196,10 @@ let ratio = mag(v(xp3)-v(xn3))/3/mag(v(xp4)-v(xn4))
 let ratio_error_pct = 100*(ratio-1)
 echo "ratio_error_pct = $&ratio_error_pct"
 
-* Each DAC unit against the feedback unit, each side, less one, in percent
+* Each DAC unit against the feedback unit, each side, less one, in percent.
+* These run at a lower frequency: at 1 MHz a DAC switch of some kOhm at
+* ss_cold took 0.01 % off its unit's current.
+ac lin 1 $&funit $&funit
 let unit_ratio_p1_pct = 100*(mag(vxp6#branch-vxp5#branch)/mag(vxp9#branch)-1)
 let unit_ratio_p2_pct = 100*(mag(vxp7#branch-vxp5#branch)/mag(vxp9#branch)-1)
 let unit_ratio_p3_pct = 100*(mag(vxp8#branch-vxp5#branch)/mag(vxp9#branch)-1)

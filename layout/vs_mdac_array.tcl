@@ -55,10 +55,15 @@ set devices {
     XMFNN  nfet_01v8_lvt 4    0.15 OUTN  P2T  BPN4
     XMFNP  pfet_01v8_lvt 8    0.35 OUTN  P2B  BPN4
 
-    XMP1AN nfet_01v8     1    0.15 VSS   P1   P1B
-    XMP1AP pfet_01v8     3    0.15 VDD   P1   P1B
-    XMP1BN nfet_01v8     1    0.15 VSS   P1B  P1T
-    XMP1BP pfet_01v8     2    0.15 VDD   P1B  P1T
+    XMP1CN nfet_01v8     0.5  0.15 VSS   P1   P1X
+    XMP1CP pfet_01v8     1.5  0.15 VDD   P1   P1X
+    XMP1DN nfet_01v8     2    0.15 VSS   P1X  P1D
+    XMP1DP pfet_01v8     8    0.15 VDD   P1X  P1D
+    XMP1AN nfet_01v8     6    0.15 VSS   P1D  P1B
+    XMP1AP pfet_01v8     10   0.15 VDD   P1D  P1B
+    XMP1AQ pfet_01v8     10   0.15 VDD   P1D  P1B
+    XMP1BN nfet_01v8     8    0.15 VSS   P1B  P1T
+    XMP1BP pfet_01v8     16   0.15 VDD   P1B  P1T
     XMEAN  nfet_01v8     0.5  0.15 VSS   P1E  P1EB
     XMEAP  pfet_01v8     1    0.15 VDD   P1E  P1EB
     XMEBN  nfet_01v8     2    0.15 VSS   P1EB G1E
@@ -71,12 +76,16 @@ set devices {
     XMP2BP pfet_01v8     1    0.15 VDD   P2B  P2T
 }
 
-# Units: input TG, and the DAC switches of units 1-3
+# Units: input TG in two nfet and three pfet fingers, and the DAC switches
+# of units 1-3
 foreach side {P N} vin {VINP VINN} {
     foreach unit {1 2 3 4} {
-        lappend devices \
-            XMI$side${unit}N nfet_01v8_lvt 4 0.15 $vin P1T BP$side$unit \
-            XMI$side${unit}P pfet_01v8_lvt 8 0.35 $vin P1B BP$side$unit
+        foreach finger {A B} {
+            lappend devices XMI$side${unit}N$finger nfet_01v8_lvt 16 0.15 $vin P1T BP$side$unit
+        }
+        foreach finger {A B C} {
+            lappend devices XMI$side${unit}P$finger pfet_01v8_lvt 16 0.35 $vin P1B BP$side$unit
+        }
     }
 }
 foreach unit {1 2 3} {
@@ -110,7 +119,9 @@ foreach {name generator w l left gate right} $devices {
 # so that the array is centred on them and G1E and G1ED stay short.
 proc slice {side unit} {
     set plate BP$side$unit
-    set slots [list riser:$plate XMI$side${unit}N XMI$side${unit}P]
+    set input XMI$side$unit
+    set slots [list riser:$plate ${input}NA ${input}PA tapstall \
+                   ${input}NB ${input}PB ${input}PC]
     if {$unit == 4} {
         lappend slots XMF${side}N XMF${side}P
     } elseif {$side eq "P"} {
@@ -118,15 +129,16 @@ proc slice {side unit} {
     } else {
         lappend slots XMU${unit}NN XMD${unit}NP XMM${unit}NN XMM${unit}NP
     }
-    concat $slots ptap ntap
+    concat $slots taps
 }
 
-set drivers {}
+set drivers {XMP1CN XMP1CP XMP1DN XMP1DP XMP1AN XMP1AP tapstall
+             XMP1AQ XMP1BN XMP1BP}
 set count 0
-foreach pair {P1A P1B P2A P2B U1A U1B D1A D1B M1A M1B
+foreach pair {P2A P2B U1A U1B D1A D1B M1A M1B
               U2A U2B D2A D2B M2A M2B U3A U3B D3A D3B M3A M3B} {
     lappend drivers XM${pair}N XM${pair}P
-    if {[incr count] % 4 == 0} { lappend drivers ptap ntap }
+    if {[incr count] % 4 == 0} { lappend drivers taps }
 }
 
 # The risers of the P1E chain sit between the two switch pairs, so that no
@@ -141,7 +153,7 @@ set centre [concat {riser:XP XMTP XMDP ptaptall XMEAN XMEAP ntap
                     XMEBN XMEBP XMECN XMECP ntap ptaptall XMDN XMTN riser:XN} \
                 [lrepeat 7 gap]]
 set order [concat [slice N 4] [slice P 1] [slice P 3] \
-               $drivers ptap ntap spine $centre \
+               $drivers taps spine $centre \
                [slice N 2] [slice P 2] [slice N 3] [slice N 1] [slice P 4]]
 
 set pitch      1.6
@@ -176,6 +188,19 @@ foreach item $order {
     set x [expr {$x + $pitch}]
 }
 
+# The slots are shifted so that the XP riser, and with it the XP, XN, OUTP
+# and OUTN ports, keep the places where the assembled core reads them
+set xsumming 175.6
+foreach entry $placed {
+    lassign $entry item x
+    if {$item eq "riser:XP"} { set shift [expr {$xsumming - $x}] }
+}
+set placed [lmap entry $placed {
+    lassign $entry item x
+    list $item [expr {$x + $shift}]
+}]
+set spinestart [expr {$spinestart + $shift}]
+
 # Channel of each pin
 foreach entry $placed {
     lassign $entry item x
@@ -184,8 +209,9 @@ foreach entry $placed {
         set riserx([string range $item 6 end]) $x
         continue
     }
-    if {$item in {ptap ptaptall}} { addpin C VSS $x; continue }
-    if {$item eq "ntap"} { addpin B VDD $x; continue }
+    if {$item in {ptap ptaptall taps tapstall}} { addpin C VSS $x }
+    if {$item in {ntap taps tapstall}} { addpin B VDD $x }
+    if {[string match *tap* $item]} { continue }
     lassign $device($item) generator w l left gate right
     set half [expr {$l / 2 + 0.385}]
     if {[string match n* $generator]} {
@@ -309,9 +335,22 @@ set nwellx {}
 foreach entry $placed {
     lassign $entry item x
     if {$item eq "ptap"} { tap p $x $ynrow C VSS; continue }
-    # The 16 um switches need a tap within 15 um of all their diffusion (LU.2)
+    # A 16 um device needs a tap within 15 um of all its diffusion (LU.2)
     if {$item eq "ptaptall"} { tap p $x $ynrow C VSS [tallest n]; continue }
     if {$item eq "ntap"} { tap n $x $yprow B VDD; lappend nwellx $x; continue }
+    # A slot of taps holds one in each row
+    if {$item eq "taps"} {
+        tap p $x $ynrow C VSS
+        tap n $x $yprow B VDD
+        lappend nwellx $x
+        continue
+    }
+    if {$item eq "tapstall"} {
+        tap p $x $ynrow C VSS [tallest n]
+        tap n $x $yprow B VDD [tallest p]
+        lappend nwellx $x
+        continue
+    }
     if {![info exists device($item)]} { continue }
     lassign $device($item) generator w l left gate right
 
@@ -346,9 +385,10 @@ foreach entry $placed {
     stub $x [expr {$ypad + 0.2}] $gc $gate
 }
 
-# One well over the pfet row
+# One well over the pfet row. It reaches over the gate contacts of the
+# tallest pfets, whose own wells stand 1.6 um apart in the input switches.
 rect nwell [expr {[tcl::mathfunc::min {*}$nwellx] - 1.0}] [expr {$yprow - 0.4}] \
-    [expr {[tcl::mathfunc::max {*}$nwellx] + 1.0}] [expr {$yprow + [tallest p] + 0.3}]
+    [expr {[tcl::mathfunc::max {*}$nwellx] + 1.0}] [expr {$yprow + [tallest p] + 1.0}]
 
 #==============================================================================
 # Tracks and risers

@@ -27,7 +27,7 @@ XCN4   XN  BPN4  sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1 ; feedback unit
 *==============================================================================
 * Early top-plate switches and dummies
 *==============================================================================
-XMTP   XP  G1E   VCM  VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 840 ohm at ss_cold with VCM at 0.9 V, tau 1.5 ns with the input TGs
+XMTP   XP  G1E   VCM  VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 840 ohm at ss_cold with VCM at 0.9 V, tau 1.3-1.4 ns with the input TGs
 XMDP   XP  G1ED  XP   VSS sky130_fd_pr__nfet_01v8_lvt w=8  l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; half of XMTP, takes the half of its charge that goes to XP
 XMTN   XN  G1E   VCM  VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; as XMTP
 XMDN   XN  G1ED  XN   VSS sky130_fd_pr__nfet_01v8_lvt w=8  l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; as XMDP
@@ -35,22 +35,22 @@ XMDN   XN  G1ED  XN   VSS sky130_fd_pr__nfet_01v8_lvt w=8  l=0.15 ad=2.32 as=2.3
 *==============================================================================
 * Bottom-plate input switches
 *==============================================================================
-XMIP1N VINP P1T BPP1 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58  ; LVT TG, 1.7 k worst at ss_cold mid-scale
-XMIP1P VINP P1B BPP1 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; LVT pfet needs l >= 0.35
-XMIP2N VINP P1T BPP2 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58  ; as unit 1
-XMIP2P VINP P1B BPP2 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; as unit 1
-XMIP3N VINP P1T BPP3 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58  ; as unit 1
-XMIP3P VINP P1B BPP3 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; as unit 1
-XMIP4N VINP P1T BPP4 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58  ; as unit 1
-XMIP4P VINP P1B BPP4 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; as unit 1
-XMIN1N VINN P1T BPN1 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58  ; mirror of P side
-XMIN1P VINN P1B BPN1 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; mirror of P side
-XMIN2N VINN P1T BPN2 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58  ; mirror of P side
-XMIN2P VINN P1B BPN2 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; mirror of P side
-XMIN3N VINN P1T BPN3 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58  ; mirror of P side
-XMIN3P VINN P1B BPN3 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; mirror of P side
-XMIN4N VINN P1T BPN4 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58  ; mirror of P side
-XMIN4P VINN P1B BPN4 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; mirror of P side
+XMIP1N VINP P1T BPP1 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 m=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 2 x 16 um, TG 240 ohm worst (ss_cold, 1.05 V), far below the top-plate switch
+XMIP1P VINP P1B BPP1 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 m=3 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 3 x 16 um, l >= 0.35 for LVT; tau moves 0.14 ns over the swing at ss_cold
+XMIP2N VINP P1T BPP2 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 m=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; as unit 1
+XMIP2P VINP P1B BPP2 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 m=3 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; as unit 1
+XMIP3N VINP P1T BPP3 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 m=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; as unit 1
+XMIP3P VINP P1B BPP3 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 m=3 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; as unit 1
+XMIP4N VINP P1T BPP4 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 m=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; as unit 1
+XMIP4P VINP P1B BPP4 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 m=3 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; as unit 1
+XMIN1N VINN P1T BPN1 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 m=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; mirror of P side
+XMIN1P VINN P1B BPN1 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 m=3 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; mirror of P side
+XMIN2N VINN P1T BPN2 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 m=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; mirror of P side
+XMIN2P VINN P1B BPN2 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 m=3 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; mirror of P side
+XMIN3N VINN P1T BPN3 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 m=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; mirror of P side
+XMIN3P VINN P1B BPN3 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 m=3 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; mirror of P side
+XMIN4N VINN P1T BPN4 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 m=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; mirror of P side
+XMIN4P VINN P1B BPN4 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 m=3 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; mirror of P side
 
 *==============================================================================
 * Feedback switches, unit 4
@@ -94,11 +94,16 @@ XMM3NP BPN3 M3B VCM   VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16
 *==============================================================================
 * Local drivers
 *==============================================================================
-* P1 to the eight input TGs, about 100 fF on P1B
-XMP1AN P1B P1  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drives 64 um of pfet gate
-XMP1AP P1B P1  VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; rise matters, P1B falls to close
-XMP1BN P1T P1B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drives 32 um of nfet gate
-XMP1BP P1T P1B VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; about 0.3 ns edge
+* P1 to the eight input TGs: two light stages keep the load on P1 small, and
+* the last two drive about 1.3 pF of pfet gate on P1B and 0.45 pF on P1T.
+XMP1CN P1X P1  VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58  ; P1 sees 2 um of gate
+XMP1CP P1X P1  VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58  ps=3.58  ; light first stage
+XMP1DN P1D P1X VSS VSS sky130_fd_pr__nfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58  ; fanout about 4
+XMP1DP P1D P1X VDD VDD sky130_fd_pr__pfet_01v8 w=8   l=0.15 ad=2.32  as=2.32  pd=16.58 ps=16.58 ; fanout about 4
+XMP1AN P1B P1D VSS VSS sky130_fd_pr__nfet_01v8 w=6   l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58 ; opens the pfets, not timed
+XMP1AP P1B P1D VDD VDD sky130_fd_pr__pfet_01v8 w=10  l=0.15 ad=2.9   as=2.9   pd=20.58 ps=20.58 m=2 ; P1B rises in 0.22 ns at ss_cold to close the pfets
+XMP1BN P1T P1B VSS VSS sky130_fd_pr__nfet_01v8 w=8   l=0.15 ad=2.32  as=2.32  pd=16.58 ps=16.58 ; P1T falls in 0.13 ns at ss_cold to close the nfets
+XMP1BP P1T P1B VDD VDD sky130_fd_pr__pfet_01v8 w=16  l=0.15 ad=4.64  as=4.64  pd=32.58 ps=32.58 ; opens the nfets, not timed
 
 * P1E to the top-plate switches, and its complement to the dummies
 XMEAN  P1EB P1E  VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; first stage, light load

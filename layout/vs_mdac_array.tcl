@@ -230,6 +230,11 @@ foreach plate {BPN4 BPP1 BPP3 BPN2 BPP2 BPN3 BPN1 BPP4} {
     addpin F $plate $riserx($plate)
 }
 
+# OUTP passes both summing-node risers in channel B on its way to unit 4 of
+# the P side. The OUTN track there runs on past both as well, so that each
+# summing node sees the two outputs alike.
+lappend nets(B,OUTN) [expr {$riserx(XN) + 2.0}]
+
 # Track index per channel; bottom plates, and the two summing nodes, share
 # one track in the channels where each keeps to its own slice.
 proc trackkey {channel net} {
@@ -239,6 +244,14 @@ proc trackkey {channel net} {
 }
 array set track {}
 array set tracks {A 0 B 0 C 0 F 0}
+
+# The outputs take the lowest tracks of channel C, so that the summing-node
+# stubs, which come down to a higher one, cross neither. On the top track
+# OUTP was crossed by three XP and three XN stubs, 0.5 fF to each node.
+foreach net {OUTP OUTN} {
+    set track(C,$net) $tracks(C)
+    incr tracks(C)
+}
 foreach pin $pins {
     lassign $pin channel net
     set key [trackkey $channel $net]
@@ -422,7 +435,7 @@ foreach net [dict keys $risery] {
 set colpitch 18.0
 set rowpitch 18.0
 set xcentre  [expr {($riserx(XP) + $riserx(XN)) / 2.0}]
-set yjog     [expr {$yftop + 2.0}]
+set yjog     [expr {$yftop + 3.8}]
 set yrow0    [expr {$yjog + 0.8 + 2.0 + 6.25}]
 proc colx {j} { global xcentre colpitch; expr {$xcentre + ($j - 2.5) * $colpitch} }
 proc rowy {i} { global yrow0 rowpitch; expr {$yrow0 + $i * $rowpitch} }
@@ -467,32 +480,53 @@ square via3 $riserx(VSS) $yvss 0.16
 lassign $riserspan(VSS) low high
 set riserspan(VSS) [list $low [expr {$yvss + 0.2}]]
 
-# A VSS shield runs down every column gap beside the next column's top
-# plates. Without it the outer bottom-plate line lay 1.8 um from them and
-# added up to 2 fF to some units alone.
+# A VSS roof on metal4 covers every column gap, from the jog shield up to the
+# top row, and so lies between the bottom-plate lines and the summing-node
+# metal5 that crosses them. Its edge also screens the lines from the next
+# column's top plates. It is more than 3 um wide, so it keeps 0.4 um from
+# other metal4 (m4.5ab).
 for {set j 0} {$j < 5} {incr j} {
-    set x [expr {[colx $j] + 10.6}]
-    rect metal4 [expr {$x - 0.2}] [expr {[rowy 0] - 1.0}] [expr {$x + 0.2}] [expr {[rowy 3] + 1.0}]
-    square via3 $x [rowy 3] 0.16
+    set x [colx $j]
+    rect metal4 [expr {$x + 7.36}] [expr {$yjog - 1.0}] [expr {$x + 10.8}] [expr {[rowy 3] + 1.0}]
+    square via3 [expr {$x + 10.6}] [rowy 3] 0.16
 }
 
 # Bottom plates down the column gaps: the lower unit on the inner line, the
 # upper unit on the outer one. The lines stay on metal3 until they have
 # passed the summing-node metal5; on metal4 each crossing added about 0.3 fF
 # to one unit, and the units cross different numbers of them.
+# The inner line runs on up to the upper unit, so that both lines of a gap
+# pass under the same summing-node lines. Under the roof a crossing still
+# couples a few hundredths of a fF, and before this the units of the upper
+# row had two crossings more.
+# The two lines of a gap beside a summing-node riser step 6 um away from it
+# before they turn down to metal4, because at 2 um the riser took about
+# 0.02 fF more from them than from the others. The line that steps across
+# the other's place does so lower, under the other's step.
+set xmiddle [expr {($riserx(XP) + $riserx(XN)) / 2.0}]
 foreach {place unit} $units {
     lassign [split $place ,] i j
     set x [colx $j]
     set y [rowy $i]
-    set line [expr {$i == 1 ? $x + 8.0 : $x + 9.6}]
+    set line [expr {$i == 1 ? $x + 8.7 : $x + 9.4}]
+    set ytop [expr {$i == 1 ? [rowy 2] - 0.9 : $y + 0.3}]
     set plate BP[string index $unit 0][string index $unit 1]
     set yf [tracky F $plate]
     set ydown [expr {$yftop + 0.8}]
+    set down $line
+    if {min(abs($line - $riserx(XP)), abs($line - $riserx(XN))) < 5.0} {
+        set outward [expr {$line > $xmiddle ? 1 : -1}]
+        set down [expr {$line + 6.0 * $outward}]
+        set trailing [expr {($outward > 0) == ($i == 1)}]
+        if {!$trailing} { set ydown [expr {$yftop + 1.5}] }
+    }
     rect metal3 [expr {$x + 6.9}] [expr {$y - 0.3}] [expr {$line + 0.2}] [expr {$y + 0.3}]
-    rect metal3 [expr {$line - 0.2}] [expr {$ydown - 0.2}] [expr {$line + 0.2}] [expr {$y + 0.3}]
-    square via3 $line $ydown 0.16
-    rect metal4 [expr {$line - 0.2}] [expr {$yf - 0.2}] [expr {$line + 0.2}] [expr {$ydown + 0.2}]
-    square via3 $line $yf 0.16
+    rect metal3 [expr {$line - 0.2}] [expr {$ydown - 0.2}] [expr {$line + 0.2}] $ytop
+    rect metal3 [expr {min($line, $down) - 0.2}] [expr {$ydown - 0.2}] \
+        [expr {max($line, $down) + 0.2}] [expr {$ydown + 0.2}]
+    square via3 $down $ydown 0.16
+    rect metal4 [expr {$down - 0.2}] [expr {$yf - 0.2}] [expr {$down + 0.2}] [expr {$ydown + 0.2}]
+    square via3 $down $yf 0.16
     # A riser that climbs past this line's track in channel F must clear it
     foreach net [array names riserx] {
         if {$net in {XP XN VSS}} {
@@ -502,11 +536,12 @@ foreach {place unit} $units {
         } else {
             continue
         }
-        if {$top > $track(F,$plate) && abs($riserx($net) - $line) < 1.2} {
-            error "riser of $net at $riserx($net) meets the $plate line at $line"
+        set clear [expr {$net in {XP XN} ? 2.1 : 1.2}]
+        if {$top > $track(F,$plate) && abs($riserx($net) - $down) < $clear} {
+            error "riser of $net at $riserx($net) meets the $plate line at $down"
         }
     }
-    set xs [list $line $riserx($plate)]
+    set xs [list $down $riserx($plate)]
     rect metal3 [expr {[tcl::mathfunc::min {*}$xs] - 0.25}] [expr {$yf - 0.2}] \
         [expr {[tcl::mathfunc::max {*}$xs] + 0.25}] [expr {$yf + 0.2}]
 }
@@ -537,14 +572,28 @@ foreach row {1 2} {
     m5line [expr {$xptrunk - 0.8}] [expr {$xntrunk - 2.5}] [expr {[rowy $row] + $offset}]
     m5line [expr {$xptrunk + 2.5}] [expr {$xntrunk + 0.8}] [expr {[rowy $row] - $offset}]
 }
+# Each summing node stays on metal5 from its jog down across channel F and
+# only then drops to its metal4 riser. A VSS shield on metal4 runs under the
+# jog and down under that stretch, so that the bottom-plate lines that pass
+# under the jog and the channel F tracks that cross the riser see VSS
+# instead. Unshielded, with the riser on metal4 through channel F, the jog
+# and the riser gave the units whose lines passed them up to 0.5 fF more
+# than the others.
+set yvia4 [expr {$ychannel(F) - 1.6}]
 foreach trunk [list $xptrunk $xntrunk] riser [list $riserx(XP) $riserx(XN)] net {XP XN} {
     rect metal5 [expr {$trunk - 0.8}] [expr {$yjog - 0.8}] [expr {$trunk + 0.8}] [expr {[rowy 2] + $offset + 0.8}]
     rect metal5 [expr {min($trunk, $riser) - 0.8}] [expr {$yjog - 0.8}] \
         [expr {max($trunk, $riser) + 0.8}] [expr {$yjog + 0.8}]
-    square via4 $riser $yjog 0.59
-    rect metal4 [expr {$riser - 0.65}] [expr {$yjog - 0.65}] [expr {$riser + 0.65}] [expr {$yjog + 0.65}]
+    rect metal5 [expr {$riser - 0.8}] [expr {$yvia4 - 0.8}] [expr {$riser + 0.8}] [expr {$yjog + 0.8}]
+    square via4 $riser $yvia4 0.59
+    rect metal4 [expr {$riser - 0.65}] [expr {$yvia4 - 0.65}] [expr {$riser + 0.65}] [expr {$yvia4 + 0.65}]
+
+    rect metal4 [expr {min($trunk, $riser) - 1.2}] [expr {$yjog - 1.0}] \
+        [expr {max($trunk, $riser) + 1.2}] [expr {$yjog + 1.0}]
+    rect metal4 [expr {$riser - 1.2}] [expr {$ychannel(F) - 0.5}] [expr {$riser + 1.2}] [expr {$yjog + 1.0}]
+
     lassign $riserspan($net) low high
-    set riserspan($net) [list $low $yjog]
+    set riserspan($net) [list $low $yvia4]
 }
 
 # Risers

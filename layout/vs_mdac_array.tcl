@@ -55,10 +55,10 @@ set devices {
     XMFNN  nfet_01v8_lvt 4    0.15 OUTN  P2T  BPN4
     XMFNP  pfet_01v8_lvt 8    0.35 OUTN  P2B  BPN4
 
-    XMP1CN nfet_01v8     0.5  0.15 VSS   P1   P1X
-    XMP1CP pfet_01v8     1.5  0.15 VDD   P1   P1X
-    XMP1DN nfet_01v8     2    0.15 VSS   P1X  P1D
-    XMP1DP pfet_01v8     8    0.15 VDD   P1X  P1D
+    XMP1CN nfet_01v8     1    0.15 VSS   P1   P1X
+    XMP1CP pfet_01v8     3    0.15 VDD   P1   P1X
+    XMP1DN nfet_01v8     3    0.15 VSS   P1X  P1D
+    XMP1DP pfet_01v8     10   0.15 VDD   P1X  P1D
     XMP1AN nfet_01v8     6    0.15 VSS   P1D  P1B
     XMP1AP pfet_01v8     10   0.15 VDD   P1D  P1B
     XMP1AQ pfet_01v8     10   0.15 VDD   P1D  P1B
@@ -132,14 +132,17 @@ proc slice {side unit} {
     concat $slots taps
 }
 
-set drivers {XMP1CN XMP1CP XMP1DN XMP1DP XMP1AN XMP1AP tapstall
-             XMP1AQ XMP1BN XMP1BP}
+# The P1 chain comes last, next to the spine, because its two inner nets
+# reach the spine and each carried 100 fF of track from the far end.
+set drivers {}
 set count 0
 foreach pair {P2A P2B U1A U1B D1A D1B M1A M1B
               U2A U2B D2A D2B M2A M2B U3A U3B D3A D3B M3A M3B} {
     lappend drivers XM${pair}N XM${pair}P
     if {[incr count] % 4 == 0} { lappend drivers taps }
 }
+lappend drivers XMP1CN XMP1CP XMP1DN XMP1DP XMP1AN XMP1AP tapstall \
+    XMP1AQ XMP1BN XMP1BP
 
 # The risers of the P1E chain sit between the two switch pairs, so that no
 # edge of that chain runs past one summing-node riser and not the other.

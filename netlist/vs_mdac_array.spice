@@ -8,6 +8,9 @@
 * side is driven by the complement of the switch gate, made in the same driver
 * one inverter after it, so the dummy only forms its channel once the switch is
 * off and the summing node is isolated.
+* The resistance of an input switch peaks near mid-scale, so the input
+* switches are made wide enough that the top-plate switch, which always sits
+* at VCM, sets the tracking time constant.
 
 .subckt vs_mdac_array VINP VINN VCM VREFP VREFN XP XN OUTP OUTN P1 P1E P2
 + UP1 DN1 MID1 UP2 DN2 MID2 UP3 DN3 MID3 VDD VSS

@@ -55,10 +55,15 @@ set devices {
     XMFNN  nfet_01v8_lvt 4    0.15 OUTN  P2T  BPN4
     XMFNP  pfet_01v8_lvt 8    0.35 OUTN  P2B  BPN4
 
-    XMP1AN nfet_01v8     1    0.15 VSS   P1   P1B
-    XMP1AP pfet_01v8     3    0.15 VDD   P1   P1B
-    XMP1BN nfet_01v8     1    0.15 VSS   P1B  P1T
-    XMP1BP pfet_01v8     2    0.15 VDD   P1B  P1T
+    XMP1CN nfet_01v8     1    0.15 VSS   P1   P1X
+    XMP1CP pfet_01v8     3    0.15 VDD   P1   P1X
+    XMP1DN nfet_01v8     3    0.15 VSS   P1X  P1D
+    XMP1DP pfet_01v8     10   0.15 VDD   P1X  P1D
+    XMP1AN nfet_01v8     6    0.15 VSS   P1D  P1B
+    XMP1AP pfet_01v8     10   0.15 VDD   P1D  P1B
+    XMP1AQ pfet_01v8     10   0.15 VDD   P1D  P1B
+    XMP1BN nfet_01v8     8    0.15 VSS   P1B  P1T
+    XMP1BP pfet_01v8     16   0.15 VDD   P1B  P1T
     XMEAN  nfet_01v8     0.5  0.15 VSS   P1E  P1EB
     XMEAP  pfet_01v8     1    0.15 VDD   P1E  P1EB
     XMEBN  nfet_01v8     2    0.15 VSS   P1EB G1E
@@ -71,12 +76,16 @@ set devices {
     XMP2BP pfet_01v8     1    0.15 VDD   P2B  P2T
 }
 
-# Units: input TG, and the DAC switches of units 1-3
+# Units: input TG in two nfet and three pfet fingers, and the DAC switches
+# of units 1-3
 foreach side {P N} vin {VINP VINN} {
     foreach unit {1 2 3 4} {
-        lappend devices \
-            XMI$side${unit}N nfet_01v8_lvt 4 0.15 $vin P1T BP$side$unit \
-            XMI$side${unit}P pfet_01v8_lvt 8 0.35 $vin P1B BP$side$unit
+        foreach finger {A B} {
+            lappend devices XMI$side${unit}N$finger nfet_01v8_lvt 16 0.15 $vin P1T BP$side$unit
+        }
+        foreach finger {A B C} {
+            lappend devices XMI$side${unit}P$finger pfet_01v8_lvt 16 0.35 $vin P1B BP$side$unit
+        }
     }
 }
 foreach unit {1 2 3} {
@@ -110,7 +119,9 @@ foreach {name generator w l left gate right} $devices {
 # so that the array is centred on them and G1E and G1ED stay short.
 proc slice {side unit} {
     set plate BP$side$unit
-    set slots [list riser:$plate XMI$side${unit}N XMI$side${unit}P]
+    set input XMI$side$unit
+    set slots [list riser:$plate ${input}NA ${input}PA tapstall \
+                   ${input}NB ${input}PB ${input}PC]
     if {$unit == 4} {
         lappend slots XMF${side}N XMF${side}P
     } elseif {$side eq "P"} {
@@ -118,16 +129,20 @@ proc slice {side unit} {
     } else {
         lappend slots XMU${unit}NN XMD${unit}NP XMM${unit}NN XMM${unit}NP
     }
-    concat $slots ptap ntap
+    concat $slots taps
 }
 
+# The P1 chain comes last, next to the spine, because its two inner nets
+# reach the spine and each carried 100 fF of track from the far end.
 set drivers {}
 set count 0
-foreach pair {P1A P1B P2A P2B U1A U1B D1A D1B M1A M1B
+foreach pair {P2A P2B U1A U1B D1A D1B M1A M1B
               U2A U2B D2A D2B M2A M2B U3A U3B D3A D3B M3A M3B} {
     lappend drivers XM${pair}N XM${pair}P
-    if {[incr count] % 4 == 0} { lappend drivers ptap ntap }
+    if {[incr count] % 4 == 0} { lappend drivers taps }
 }
+lappend drivers XMP1CN XMP1CP XMP1DN XMP1DP XMP1AN XMP1AP tapstall \
+    XMP1AQ XMP1BN XMP1BP
 
 # The risers of the P1E chain sit between the two switch pairs, so that no
 # edge of that chain runs past one summing-node riser and not the other.
@@ -141,7 +156,7 @@ set centre [concat {riser:XP XMTP XMDP ptaptall XMEAN XMEAP ntap
                     XMEBN XMEBP XMECN XMECP ntap ptaptall XMDN XMTN riser:XN} \
                 [lrepeat 7 gap]]
 set order [concat [slice N 4] [slice P 1] [slice P 3] \
-               $drivers ptap ntap spine $centre \
+               $drivers taps spine $centre \
                [slice N 2] [slice P 2] [slice N 3] [slice N 1] [slice P 4]]
 
 set pitch      1.6
@@ -176,6 +191,19 @@ foreach item $order {
     set x [expr {$x + $pitch}]
 }
 
+# The slots are shifted so that the XP riser, and with it the XP, XN, OUTP
+# and OUTN ports, keep the places where the assembled core reads them
+set xsumming 175.6
+foreach entry $placed {
+    lassign $entry item x
+    if {$item eq "riser:XP"} { set shift [expr {$xsumming - $x}] }
+}
+set placed [lmap entry $placed {
+    lassign $entry item x
+    list $item [expr {$x + $shift}]
+}]
+set spinestart [expr {$spinestart + $shift}]
+
 # Channel of each pin
 foreach entry $placed {
     lassign $entry item x
@@ -184,8 +212,9 @@ foreach entry $placed {
         set riserx([string range $item 6 end]) $x
         continue
     }
-    if {$item in {ptap ptaptall}} { addpin C VSS $x; continue }
-    if {$item eq "ntap"} { addpin B VDD $x; continue }
+    if {$item in {ptap ptaptall taps tapstall}} { addpin C VSS $x }
+    if {$item in {ntap taps tapstall}} { addpin B VDD $x }
+    if {[string match *tap* $item]} { continue }
     lassign $device($item) generator w l left gate right
     set half [expr {$l / 2 + 0.385}]
     if {[string match n* $generator]} {
@@ -204,6 +233,11 @@ foreach plate {BPN4 BPP1 BPP3 BPN2 BPP2 BPN3 BPN1 BPP4} {
     addpin F $plate $riserx($plate)
 }
 
+# OUTP passes both summing-node risers in channel B on its way to unit 4 of
+# the P side. The OUTN track there runs on past both as well, so that each
+# summing node sees the two outputs alike.
+lappend nets(B,OUTN) [expr {$riserx(XN) + 2.0}]
+
 # Track index per channel; bottom plates, and the two summing nodes, share
 # one track in the channels where each keeps to its own slice.
 proc trackkey {channel net} {
@@ -213,6 +247,14 @@ proc trackkey {channel net} {
 }
 array set track {}
 array set tracks {A 0 B 0 C 0 F 0}
+
+# The outputs take the lowest tracks of channel C, so that the summing-node
+# stubs, which come down to a higher one, cross neither. On the top track
+# OUTP was crossed by three XP and three XN stubs, 0.5 fF to each node.
+foreach net {OUTP OUTN} {
+    set track(C,$net) $tracks(C)
+    incr tracks(C)
+}
 foreach pin $pins {
     lassign $pin channel net
     set key [trackkey $channel $net]
@@ -309,9 +351,22 @@ set nwellx {}
 foreach entry $placed {
     lassign $entry item x
     if {$item eq "ptap"} { tap p $x $ynrow C VSS; continue }
-    # The 16 um switches need a tap within 15 um of all their diffusion (LU.2)
+    # A 16 um device needs a tap within 15 um of all its diffusion (LU.2)
     if {$item eq "ptaptall"} { tap p $x $ynrow C VSS [tallest n]; continue }
     if {$item eq "ntap"} { tap n $x $yprow B VDD; lappend nwellx $x; continue }
+    # A slot of taps holds one in each row
+    if {$item eq "taps"} {
+        tap p $x $ynrow C VSS
+        tap n $x $yprow B VDD
+        lappend nwellx $x
+        continue
+    }
+    if {$item eq "tapstall"} {
+        tap p $x $ynrow C VSS [tallest n]
+        tap n $x $yprow B VDD [tallest p]
+        lappend nwellx $x
+        continue
+    }
     if {![info exists device($item)]} { continue }
     lassign $device($item) generator w l left gate right
 
@@ -346,9 +401,10 @@ foreach entry $placed {
     stub $x [expr {$ypad + 0.2}] $gc $gate
 }
 
-# One well over the pfet row
+# One well over the pfet row. It reaches over the gate contacts of the
+# tallest pfets, whose own wells stand 1.6 um apart in the input switches.
 rect nwell [expr {[tcl::mathfunc::min {*}$nwellx] - 1.0}] [expr {$yprow - 0.4}] \
-    [expr {[tcl::mathfunc::max {*}$nwellx] + 1.0}] [expr {$yprow + [tallest p] + 0.3}]
+    [expr {[tcl::mathfunc::max {*}$nwellx] + 1.0}] [expr {$yprow + [tallest p] + 1.0}]
 
 #==============================================================================
 # Tracks and risers
@@ -382,7 +438,7 @@ foreach net [dict keys $risery] {
 set colpitch 18.0
 set rowpitch 18.0
 set xcentre  [expr {($riserx(XP) + $riserx(XN)) / 2.0}]
-set yjog     [expr {$yftop + 2.0}]
+set yjog     [expr {$yftop + 3.8}]
 set yrow0    [expr {$yjog + 0.8 + 2.0 + 6.25}]
 proc colx {j} { global xcentre colpitch; expr {$xcentre + ($j - 2.5) * $colpitch} }
 proc rowy {i} { global yrow0 rowpitch; expr {$yrow0 + $i * $rowpitch} }
@@ -427,32 +483,53 @@ square via3 $riserx(VSS) $yvss 0.16
 lassign $riserspan(VSS) low high
 set riserspan(VSS) [list $low [expr {$yvss + 0.2}]]
 
-# A VSS shield runs down every column gap beside the next column's top
-# plates. Without it the outer bottom-plate line lay 1.8 um from them and
-# added up to 2 fF to some units alone.
+# A VSS roof on metal4 covers every column gap, from the jog shield up to the
+# top row, and so lies between the bottom-plate lines and the summing-node
+# metal5 that crosses them. Its edge also screens the lines from the next
+# column's top plates. It is more than 3 um wide, so it keeps 0.4 um from
+# other metal4 (m4.5ab).
 for {set j 0} {$j < 5} {incr j} {
-    set x [expr {[colx $j] + 10.6}]
-    rect metal4 [expr {$x - 0.2}] [expr {[rowy 0] - 1.0}] [expr {$x + 0.2}] [expr {[rowy 3] + 1.0}]
-    square via3 $x [rowy 3] 0.16
+    set x [colx $j]
+    rect metal4 [expr {$x + 7.36}] [expr {$yjog - 1.0}] [expr {$x + 10.8}] [expr {[rowy 3] + 1.0}]
+    square via3 [expr {$x + 10.6}] [rowy 3] 0.16
 }
 
 # Bottom plates down the column gaps: the lower unit on the inner line, the
 # upper unit on the outer one. The lines stay on metal3 until they have
 # passed the summing-node metal5; on metal4 each crossing added about 0.3 fF
 # to one unit, and the units cross different numbers of them.
+# The inner line runs on up to the upper unit, so that both lines of a gap
+# pass under the same summing-node lines. Under the roof a crossing still
+# couples a few hundredths of a fF, and before this the units of the upper
+# row had two crossings more.
+# The two lines of a gap beside a summing-node riser step 6 um away from it
+# before they turn down to metal4, because at 2 um the riser took about
+# 0.02 fF more from them than from the others. The line that steps across
+# the other's place does so lower, under the other's step.
+set xmiddle [expr {($riserx(XP) + $riserx(XN)) / 2.0}]
 foreach {place unit} $units {
     lassign [split $place ,] i j
     set x [colx $j]
     set y [rowy $i]
-    set line [expr {$i == 1 ? $x + 8.0 : $x + 9.6}]
+    set line [expr {$i == 1 ? $x + 8.7 : $x + 9.4}]
+    set ytop [expr {$i == 1 ? [rowy 2] - 0.9 : $y + 0.3}]
     set plate BP[string index $unit 0][string index $unit 1]
     set yf [tracky F $plate]
     set ydown [expr {$yftop + 0.8}]
+    set down $line
+    if {min(abs($line - $riserx(XP)), abs($line - $riserx(XN))) < 5.0} {
+        set outward [expr {$line > $xmiddle ? 1 : -1}]
+        set down [expr {$line + 6.0 * $outward}]
+        set trailing [expr {($outward > 0) == ($i == 1)}]
+        if {!$trailing} { set ydown [expr {$yftop + 1.5}] }
+    }
     rect metal3 [expr {$x + 6.9}] [expr {$y - 0.3}] [expr {$line + 0.2}] [expr {$y + 0.3}]
-    rect metal3 [expr {$line - 0.2}] [expr {$ydown - 0.2}] [expr {$line + 0.2}] [expr {$y + 0.3}]
-    square via3 $line $ydown 0.16
-    rect metal4 [expr {$line - 0.2}] [expr {$yf - 0.2}] [expr {$line + 0.2}] [expr {$ydown + 0.2}]
-    square via3 $line $yf 0.16
+    rect metal3 [expr {$line - 0.2}] [expr {$ydown - 0.2}] [expr {$line + 0.2}] $ytop
+    rect metal3 [expr {min($line, $down) - 0.2}] [expr {$ydown - 0.2}] \
+        [expr {max($line, $down) + 0.2}] [expr {$ydown + 0.2}]
+    square via3 $down $ydown 0.16
+    rect metal4 [expr {$down - 0.2}] [expr {$yf - 0.2}] [expr {$down + 0.2}] [expr {$ydown + 0.2}]
+    square via3 $down $yf 0.16
     # A riser that climbs past this line's track in channel F must clear it
     foreach net [array names riserx] {
         if {$net in {XP XN VSS}} {
@@ -462,11 +539,12 @@ foreach {place unit} $units {
         } else {
             continue
         }
-        if {$top > $track(F,$plate) && abs($riserx($net) - $line) < 1.2} {
-            error "riser of $net at $riserx($net) meets the $plate line at $line"
+        set clear [expr {$net in {XP XN} ? 2.1 : 1.2}]
+        if {$top > $track(F,$plate) && abs($riserx($net) - $down) < $clear} {
+            error "riser of $net at $riserx($net) meets the $plate line at $down"
         }
     }
-    set xs [list $line $riserx($plate)]
+    set xs [list $down $riserx($plate)]
     rect metal3 [expr {[tcl::mathfunc::min {*}$xs] - 0.25}] [expr {$yf - 0.2}] \
         [expr {[tcl::mathfunc::max {*}$xs] + 0.25}] [expr {$yf + 0.2}]
 }
@@ -497,14 +575,28 @@ foreach row {1 2} {
     m5line [expr {$xptrunk - 0.8}] [expr {$xntrunk - 2.5}] [expr {[rowy $row] + $offset}]
     m5line [expr {$xptrunk + 2.5}] [expr {$xntrunk + 0.8}] [expr {[rowy $row] - $offset}]
 }
+# Each summing node stays on metal5 from its jog down across channel F and
+# only then drops to its metal4 riser. A VSS shield on metal4 runs under the
+# jog and down under that stretch, so that the bottom-plate lines that pass
+# under the jog and the channel F tracks that cross the riser see VSS
+# instead. Unshielded, with the riser on metal4 through channel F, the jog
+# and the riser gave the units whose lines passed them up to 0.5 fF more
+# than the others.
+set yvia4 [expr {$ychannel(F) - 1.6}]
 foreach trunk [list $xptrunk $xntrunk] riser [list $riserx(XP) $riserx(XN)] net {XP XN} {
     rect metal5 [expr {$trunk - 0.8}] [expr {$yjog - 0.8}] [expr {$trunk + 0.8}] [expr {[rowy 2] + $offset + 0.8}]
     rect metal5 [expr {min($trunk, $riser) - 0.8}] [expr {$yjog - 0.8}] \
         [expr {max($trunk, $riser) + 0.8}] [expr {$yjog + 0.8}]
-    square via4 $riser $yjog 0.59
-    rect metal4 [expr {$riser - 0.65}] [expr {$yjog - 0.65}] [expr {$riser + 0.65}] [expr {$yjog + 0.65}]
+    rect metal5 [expr {$riser - 0.8}] [expr {$yvia4 - 0.8}] [expr {$riser + 0.8}] [expr {$yjog + 0.8}]
+    square via4 $riser $yvia4 0.59
+    rect metal4 [expr {$riser - 0.65}] [expr {$yvia4 - 0.65}] [expr {$riser + 0.65}] [expr {$yvia4 + 0.65}]
+
+    rect metal4 [expr {min($trunk, $riser) - 1.2}] [expr {$yjog - 1.0}] \
+        [expr {max($trunk, $riser) + 1.2}] [expr {$yjog + 1.0}]
+    rect metal4 [expr {$riser - 1.2}] [expr {$ychannel(F) - 0.5}] [expr {$riser + 1.2}] [expr {$yjog + 1.0}]
+
     lassign $riserspan($net) low high
-    set riserspan($net) [list $low $yjog]
+    set riserspan($net) [list $low $yvia4]
 }
 
 # Risers

@@ -135,22 +135,25 @@ proc datasheet::netlist_labels {run benches} {
             error "bench $name: its runs differ in the blocks taken from extraction"
         }
         set cells [lindex $sets 0]
+        # The assembled core holds the three core blocks and the routes
+        # between them; a bench of one block takes that block alone.
+        set label [expr {"vs_mdac" in $cells ? "assembled core extracted" : "core blocks extracted"}]
         if {$name eq "model"} {
             # The model bench prints model figures and the figures of its
             # transistor block runs
-            if {[llength $cells] == 0} {
-                error "bench model: its transistor runs show no extracted block"
+            if {"vs_mdac" ni $cells} {
+                error "bench model: its transistor runs show no assembled core"
             }
             dict set labels $name model
-            dict set labels model.agreement_mv "model and core extracted"
-            dict set labels model.threshold_error_mv "core extracted"
-            dict set labels model.full_swing_error_mv "core extracted"
+            dict set labels model.agreement_mv "model and assembled core extracted"
+            dict set labels model.threshold_error_mv "assembled core extracted"
+            dict set labels model.full_swing_error_mv "assembled core extracted"
         } elseif {[llength $cells] > 0} {
-            dict set labels $name "core extracted"
-            foreach cell $cells {
-                if {$cell ni $extracted} {
-                    lappend extracted $cell
-                }
+            dict set labels $name $label
+        }
+        foreach cell $cells {
+            if {$cell ni $extracted} {
+                lappend extracted $cell
             }
         }
     }
@@ -203,11 +206,19 @@ proc datasheet::tables_file {run record path} {
     set meanings {}
     foreach label $used {
         switch -glob -- $label {
-            "core extracted" {
-                set verb [expr {[llength $extracted] > 1 ? "were" : "was"}]
-                lappend meanings "\"Core extracted\" means that [words $extracted] $verb simulated\
-                    from their layouts as extracted by Magic, and the other blocks of the bench\
-                    from their schematics."
+            "assembled core extracted" {
+                lappend meanings "\"Assembled core extracted\" means that vs_mdac, the MDAC core\
+                    drawn as one cell from vs_mdac_array, vs_ota and vs_cmfb with the routes\
+                    between them, was simulated from its layout as extracted by Magic, and the\
+                    other blocks of the bench from their schematics."
+            }
+            "core blocks extracted" {
+                set blocks [lmap cell $extracted {expr {$cell eq "vs_mdac" ? [continue] : $cell}}]
+                set verb [expr {[llength $blocks] > 1 ? "were" : "was"}]
+                lappend meanings "\"Core blocks extracted\" means that [words $blocks] $verb\
+                    simulated from their own layouts as extracted by Magic, without the routes\
+                    of the assembled core, and the other blocks of the bench from their\
+                    schematics."
             }
             schematic {
                 lappend meanings "\"Schematic\" means that the bench holds no drawn block."
@@ -215,9 +226,9 @@ proc datasheet::tables_file {run record path} {
             model {
                 lappend meanings "\"Model\" means the real-number model."
             }
-            "model and core extracted" {
-                lappend meanings "\"Model and core extracted\" means the real-number model\
-                    compared with the whole stage on transistors, core extracted."
+            "model and assembled core extracted" {
+                lappend meanings "\"Model and assembled core extracted\" means the real-number\
+                    model compared with the whole stage on transistors, assembled core extracted."
             }
             "* logic" {
                 lappend meanings "\"$label\" means the logic simulation or the digital flow of\

@@ -291,6 +291,17 @@ plates both at the P1E fall. The MDAC samples when G1E falls, a driver stage
 later (0.49 ns at ss_cold with the array extracted), so the aperture skew
 between the two samplers was left out. Each is now read at its own edge.
 
+4.8 Control-language traps of the new benches
+---------------------------------------------
+
+In a control-section `let`, `>` and `<` redirect the output to a file, so the
+first sampling bench wrote its codes away and compared nothing. The benches
+use `gt` and `lt`. Each `tran` or `ac` also makes a new plot, and a vector
+made with `let` lives in the plot that was current, so the loop bench's swing
+runs read the voltage injection's vectors through the plot name that
+`$curplot` gave after that run, written `{$vplot}.tvdx`. The form
+`$vplot.tvdx` reads as one variable name and fails.
+
 5. Sequencer
 ============
 
@@ -377,8 +388,10 @@ columns, every gap has a VSS shield, and the bottom-plate lines are metal3.
 The ratio error is 0.075 % at tt (array bench, extracted). The plan's residue
 budget has no line of its own for the capacitor ratio, and 0.075 % can take up
 to 0.13 mV at the input against the 0.08 mV margin by estimate. The residue
-error row itself holds, at 0.37 mV worst with the core extracted, so no
-further layout pass was made.
+error row held at 0.37 mV worst with the core extracted, so no further pass
+was made then. The review of the drawn core later showed that the units of
+one side still differed by up to 0.34 % from the feedback unit, which the
+ratio of the whole side had averaged away, and the array was redrawn (6.7).
 
 6.5 Dummies that LVS kept
 -------------------------
@@ -393,6 +406,58 @@ shorted strip.
 Magic exits 0 after a Tcl error, so a failing layout script left the previous
 GDS in place and the build went on. The Makefile removes the GDS before Magic
 runs and fails when none is written.
+
+6.7 Unequal DAC units
+---------------------
+
+The forced-code DAC errors (0.15, 0.06 and 0.12 mV at the input for D = 1,
+2 and 3 at tt) came from the array's wiring, not from the switching. The
+array bench now gives the ratio of each DAC unit to the feedback unit, each
+side, and read 0.344 % worst at tt (P2 -0.205 %, N3 +0.344 %). The bottom-plate
+lines of the upper row crossed two more summing-node lines on metal5 than
+those of the lower row, lines that passed under the XP and XN jogs or beside
+a metal4 summing-node riser coupled only some units, and the OUTP track in
+channel C was crossed by three XP and three XN stubs (0.5 fF to each node)
+while OUTN was crossed by none, which moved each side's feedback unit by
+about 0.16 % in opposite directions. A VSS metal4 roof now covers every
+column gap, both lines of a gap run up to the upper unit so every unit
+crosses the same lines, the summing nodes stay on metal5 over a VSS shield
+through the jog and across channel F, lines beside a riser step 6 µm away,
+and OUTP and OUTN take the lowest channel C tracks. The worst unit is
+0.027 % at tt, 0.023 % at ss_cold and 0.030 % at ff_hot (array bench,
+extracted). The rest, about 0.07 fF between the middle and edge columns,
+follows where the metal4-to-metal5 vias sit, and dummy tabs did not remove
+it.
+
+The forced-code DAC errors at tt are now 0.024, 0.007 and 0.017 mV at the
+input for D = 1, 2 and 3, and 0.053, 0.032 and 0.042 mV for D = -1, -2 and
+-3 (model bench, forced-code run, assembled core extracted).
+
+The first unit ratios were taken at 1 MHz, where a DAC switch of a few kΩ
+against about 0.4 pF took 0.01 % off a unit's current at ss_cold. They are
+now taken at 100 kHz.
+
+6.8 Wells of the wide input switches
+------------------------------------
+
+Three 16 µm LVT pfets side by side left their wells 1.6 µm apart (nwell.2a,
+hvi.5), and the VSS roof over the column gaps was wider than 3 µm next to
+other metal4 (m4.5ab). The row's well now reaches over their gate contacts,
+and the roof keeps 0.4 µm from other metal4.
+
+6.9 Assembled core
+------------------
+
+The first assembly of vs_mdac left the CMFB's wells and the sources of its
+VDD pfets on a net of their own. Magic turned a via3 into metal3 when metal3
+was painted over it afterwards, so the connection down to the rail lost its
+cut. Every cut is now painted after all metal. The crossing area then
+failed the wide-metal3 spacing rule, because a 3.1 µm shield plate brought
+in the 0.4 µm spacing against the legs' via pads, and lone via pads of
+0.16 µm² were under the 0.24 µm² minimum. The plate is 2.3 µm wide and the
+via pads are 0.5 µm square. The CMFB's CMC and P2 pins lie 0.69 µm apart, so
+their metal4 runs are 0.3 µm wide and the script stops when two nets' runs
+come closer than 0.65 µm.
 
 7. Model
 ========
@@ -459,3 +524,14 @@ operating point first and centres each window on the ideal place at that
 reference, and it finds the same threshold 4.5 mV from its place (ff_hot,
 within 1.5 mV).
 
+7.6 Tracking that follows the pins
+----------------------------------
+
+The model tracked the pins with one MDAC time constant, so it could not show
+the sampling error at a Nyquist tone that the transistors made (1.4). The
+tracking deck now reads the MDAC's time constant of each side at five pin
+levels from 0.6 to 1.2 V, and the model interpolates τ(VINP) and τ(VINN)
+between them. With the time constants of the first input switches at
+ss_cold, a scratch run of the model on the sampling bench's 16 samples gave
+0.45 mV where the transistors gave 0.59 mV of slope error, so the model
+holds about three quarters of it.

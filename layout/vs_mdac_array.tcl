@@ -55,15 +55,15 @@ set devices {
     XMFNN  nfet_01v8_lvt 4    0.15 OUTN  P2T  BPN4
     XMFNP  pfet_01v8_lvt 8    0.35 OUTN  P2B  BPN4
 
-    XMP1CN nfet_01v8     1    0.15 VSS   P1   P1X
+    XMP1CN nfet_01v8     1    0.3  VSS   P1   P1X
     XMP1CP pfet_01v8     3    0.15 VDD   P1   P1X
     XMP1DN nfet_01v8     3    0.15 VSS   P1X  P1D
-    XMP1DP pfet_01v8     10   0.15 VDD   P1X  P1D
-    XMP1AN nfet_01v8     6    0.15 VSS   P1D  P1B
+    XMP1DP pfet_01v8     2    0.35 VDD   P1X  P1D
+    XMP1AN nfet_01v8     2    0.3  VSS   P1D  P1B
     XMP1AP pfet_01v8     10   0.15 VDD   P1D  P1B
     XMP1AQ pfet_01v8     10   0.15 VDD   P1D  P1B
     XMP1BN nfet_01v8     8    0.15 VSS   P1B  P1T
-    XMP1BP pfet_01v8     16   0.15 VDD   P1B  P1T
+    XMP1BP pfet_01v8     4    0.35 VDD   P1B  P1T
     XMEAN  nfet_01v8     0.5  0.15 VSS   P1E  P1EB
     XMEAP  pfet_01v8     1    0.15 VDD   P1E  P1EB
     XMEBN  nfet_01v8     2    0.15 VSS   P1EB G1E

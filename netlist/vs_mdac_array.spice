@@ -99,14 +99,18 @@ XMM3NP BPN3 M3B VCM   VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16
 *==============================================================================
 * P1 to the eight input TGs: two light stages keep the load on P1 small, and
 * the last two drive about 1.3 pF of pfet gate on P1B and 0.45 pF on P1T.
-XMP1CN P1X P1  VSS VSS sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  ; P1 sees 4 um of gate, as before
-XMP1CP P1X P1  VDD VDD sky130_fd_pr__pfet_01v8 w=3   l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58  ; light first stage
-XMP1DN P1D P1X VSS VSS sky130_fd_pr__nfet_01v8 w=3   l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58  ; fanout about 4
-XMP1DP P1D P1X VDD VDD sky130_fd_pr__pfet_01v8 w=10  l=0.15 ad=2.9   as=2.9   pd=20.58 ps=20.58 ; fanout about 4
-XMP1AN P1B P1D VSS VSS sky130_fd_pr__nfet_01v8 w=6   l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58 ; opens the pfets, not timed
-XMP1AP P1B P1D VDD VDD sky130_fd_pr__pfet_01v8 w=10  l=0.15 ad=2.9   as=2.9   pd=20.58 ps=20.58 m=2 ; P1B rises in 0.35 ns at ss_cold to close the pfets
-XMP1BN P1T P1B VSS VSS sky130_fd_pr__nfet_01v8 w=8   l=0.15 ad=2.32  as=2.32  pd=16.58 ps=16.58 ; P1T falls in 0.19 ns at ss_cold to close the nfets
-XMP1BP P1T P1B VDD VDD sky130_fd_pr__pfet_01v8 w=16  l=0.15 ad=4.64  as=4.64  pd=32.58 ps=32.58 ; opens the nfets, not timed
+* Only the P1 fall is timed, where the switches open. P1 stays low in
+* power-down, so the devices that make the P1 rise are off there and leak
+* from VDD. They are narrow and long, and P1B and P1T still come within 10 %
+* of their rails 8 ns after the P1 rise at ss_cold, early in a 190 ns track.
+XMP1CN P1X P1  VSS VSS sky130_fd_pr__nfet_01v8 w=1   l=0.3  ad=0.29  as=0.29  pd=2.58  ps=2.58  ; P1 rise, off in power-down
+XMP1CP P1X P1  VDD VDD sky130_fd_pr__pfet_01v8 w=3   l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58  ; P1 sees 4 um of gate, as before
+XMP1DN P1D P1X VSS VSS sky130_fd_pr__nfet_01v8 w=3   l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58  ; fanout about 4 on the timed edge
+XMP1DP P1D P1X VDD VDD sky130_fd_pr__pfet_01v8 w=2   l=0.35 ad=0.58  as=0.58  pd=4.58  ps=4.58  ; P1 rise, off and long against leakage in power-down
+XMP1AN P1B P1D VSS VSS sky130_fd_pr__nfet_01v8 w=2   l=0.3  ad=0.58  as=0.58  pd=4.58  ps=4.58  ; turns the pfets on, untimed, off in power-down
+XMP1AP P1B P1D VDD VDD sky130_fd_pr__pfet_01v8 w=10  l=0.15 ad=2.9   as=2.9   pd=20.58 ps=20.58 m=2 ; P1B rises in about 0.35 ns at ss_cold and turns the pfets off
+XMP1BN P1T P1B VSS VSS sky130_fd_pr__nfet_01v8 w=8   l=0.15 ad=2.32  as=2.32  pd=16.58 ps=16.58 ; P1T falls in about 0.2 ns at ss_cold and turns the nfets off
+XMP1BP P1T P1B VDD VDD sky130_fd_pr__pfet_01v8 w=4   l=0.35 ad=1.16  as=1.16  pd=8.58  ps=8.58  ; turns the nfets on, untimed, off and long in power-down
 
 * P1E to the top-plate switches, and its complement to the dummies
 XMEAN  P1EB P1E  VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; first stage, light load

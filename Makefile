@@ -35,7 +35,7 @@ wake: seq layout
 # The two crossings that the supply and temperature ranges allow, every bench
 # once, outside CI, recorded in the design review. Run with make -k -j, so
 # that a missed row leaves the other runs going.
-CROSS_BENCHES := stage wake model pedestal offset loop noise bias
+CROSS_BENCHES := stage wake model pedestal offset loop noise bias sampling
 CROSS_HOT     := --corner ss_cold --at temp=85 --at vdd=1.71
 CROSS_COLD    := --corner ff_hot --at temp=-20 --at vdd=1.71
 

@@ -10,7 +10,8 @@
 * off and the summing node is isolated.
 * The resistance of an input switch peaks near mid-scale, so the input
 * switches are made wide enough that the top-plate switch, which always sits
-* at VCM, sets the tracking time constant.
+* at VCM, sets the tracking time constant. Over 0.6 to 1.2 V a side, tau runs
+* from 1.27 to 1.42 ns at ss_cold and from 0.29 to 0.33 ns at ff_hot.
 
 .subckt vs_mdac_array VINP VINN VCM VREFP VREFN XP XN OUTP OUTN P1 P1E P2
 + UP1 DN1 MID1 UP2 DN2 MID2 UP3 DN3 MID3 VDD VSS
@@ -39,7 +40,7 @@ XMDN   XN  G1ED  XN   VSS sky130_fd_pr__nfet_01v8_lvt w=8  l=0.15 ad=2.32 as=2.3
 * Bottom-plate input switches
 *==============================================================================
 XMIP1N VINP P1T BPP1 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 m=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 2 x 16 um, TG 240 ohm worst (ss_cold, 1.05 V), far below the top-plate switch
-XMIP1P VINP P1B BPP1 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 m=3 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 3 x 16 um, l >= 0.35 for LVT; tau moves 0.14 ns over the swing at ss_cold
+XMIP1P VINP P1B BPP1 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 m=3 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 3 x 16 um, l >= 0.35 for LVT; TG 107 ohm worst at ff_hot (1.2 V)
 XMIP2N VINP P1T BPP2 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 m=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; as unit 1
 XMIP2P VINP P1B BPP2 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 m=3 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; as unit 1
 XMIP3N VINP P1T BPP3 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 m=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; as unit 1

@@ -24,8 +24,9 @@ later, so it forms its channel only after the summing node is isolated and
 takes back the half of the channel charge that the switch released.
 
 The stage contains the blocks below, one hand-written subcircuit each. The
-multiplying DAC core (vs_mdac_array, vs_ota and vs_cmfb) is drawn, and
-the wake-up sequencer is SystemVerilog synthesised to sky130_fd_sc_hd.
+multiplying DAC core, vs_mdac, is drawn as one cell from vs_mdac_array,
+vs_ota and vs_cmfb and the routes between them, and the wake-up sequencer is
+SystemVerilog synthesised to sky130_fd_sc_hd.
 
 ::
 
@@ -223,9 +224,12 @@ comes from the model, the schematic or the extracted core.
 
 The benches also print figures that the tables above do not hold, and
 those are given at each corner in sections 4.1, 4.2 and 5. They are from
-the signoff run of commit 0c3e195, with vs_mdac_array, vs_ota and vs_cmfb
-simulated from their extracted layouts (capacitance only) and the other
-blocks from their schematics with junction areas and estimated wire loads.
+the signoff run of commit c0af58d. The stage, wake, noise and pedestal
+benches simulate the assembled core vs_mdac from its extracted layout
+(capacitance only), the loop bench simulates vs_mdac_array, vs_ota and
+vs_cmfb from their own extracted layouts, because it opens the loop between
+them, and the other blocks of each bench are simulated from their schematics
+with junction areas and estimated wire loads.
 
 4.1 Conversion
 --------------
@@ -248,17 +252,17 @@ prints the figures below.
      - ss_cold
      - ff_hot
    * - Differential output when PH2 rises (mV)
-     - 54
-     - 72
-     - 28
+     - 93
+     - 113
+     - 70
    * - Output common mode against VCM, end of PH2 (mV)
-     - 4.5
-     - 6.2
-     - 2.6
+     - 4.7
+     - 6.3
+     - 2.8
    * - Active power, VDD and references (mW)
-     - 0.761
-     - 0.701
-     - 0.835
+     - 0.767
+     - 0.707
+     - 0.848
 
 4.2 Amplifier
 -------------
@@ -266,8 +270,10 @@ prints the figures below.
 The loop bench opens the differential and common-mode loops in the amplify
 phase, the noise bench runs .noise in the same phase and adds sampled kT/C,
 and the pedestal bench measures the summing-node step as P1E opens. The loop
-bench also prints the figures below, with the OTA gain at ±0.6 V output
-taken at the nominal supply of each corner.
+bench also prints the figures below, with the OTA gain and the loop gain at
+±0.6 V output taken at the nominal supply of each corner. The loop gain is
+read with both injections, and its rows at 85 °C and -20 °C at 1.71 V are in
+section 4.
 
 .. list-table::
    :header-rows: 1
@@ -278,9 +284,9 @@ taken at the nominal supply of each corner.
      - ss_cold
      - ff_hot
    * - Gain-bandwidth (MHz)
-     - 71.0
-     - 70.1
-     - 71.3
+     - 68.2
+     - 67.5
+     - 68.4
    * - OTA gain at zero output (dB)
      - 79.5
      - 79.2
@@ -289,18 +295,26 @@ taken at the nominal supply of each corner.
      - 77.6
      - 76.8
      - 77.3
+   * - Loop gain at ±0.6 V differential output, lower side (dB)
+     - 63.2
+     - 62.6
+     - 62.5
+   * - Feedback factor at zero output
+     - 0.190
+     - 0.197
+     - 0.183
    * - Output common mode, loop bench (mV)
      - 905.3
      - 906.4
      - 904.0
    * - Sampling capacitance Cs (fF)
-     - 1258
-     - 1417
+     - 1257
+     - 1416
      - 1109
    * - Summing-node parasitic Cp (fF)
-     - 155
-     - 157
-     - 152
+     - 181
+     - 183
+     - 178
 
 4.3 Comparators
 ---------------
@@ -309,7 +323,7 @@ The sub-ADC run of the model bench finds each of the six thresholds by
 bisection to 1.5 mV in the stage timing, with the MDAC as the input load. The offset bench finds
 the trip point of the +375 mV comparator against its own taps, and its
 mismatch run takes 40 samples of the same comparator at tt. The
-subadc_dynamic bench runs at ss_cold alone, where 0.0005 mV of the previous
+subadc_dynamic bench runs at ss_cold alone, where 0.0038 mV of the previous
 sample is left on the comparator gates.
 
 5. Power-down and wake-up timing
@@ -343,7 +357,7 @@ power-down current below at every corner.
    * - Power-down current, VDD and references, phases running (µA)
      - 0.128
      - 0.130
-     - 0.705
+     - 0.626
 
 At the bench's tolerances the power-down current reads about 0.1 µA high. A
 one-time run at tt with tighter tolerances gave 0.020 µA against 0.128 µA,
@@ -352,9 +366,9 @@ so these figures are pessimistic (design notes, section 4.1).
 .. figure:: wake_up.png
 
    Wake-up at tt: PD, READY and the differential residue (input 0.2 V).
-   Wake bench of the signoff run named in section 4, with vs_mdac_array,
-   vs_ota and vs_cmfb simulated from their extracted layouts and the other
-   blocks from their schematics.
+   Wake bench of the signoff run named in section 4, with the assembled core
+   vs_mdac simulated from its extracted layout and the other blocks from
+   their schematics.
 
 6. Real-number model
 ====================
@@ -393,8 +407,8 @@ The model is set by the ``parameter real`` values below, together with the
 integer SEED of its noise. The values in the source are round defaults for
 a quick start. The model bench (model/model_bench.tcl, `make model`) takes
 the values of a corner from block simulations of that corner, through the
-netlists that signoff gives it (the drawn core extracted, the rest
-schematic), and writes them as an include file that bench/model_tb.sv reads
+netlists that signoff gives it (the assembled core extracted, or one
+drawn block where the run holds it alone, and the rest schematic), and writes them as an include file that bench/model_tb.sv reads
 through the MODEL_PARAMS macro.
 
 .. list-table::
@@ -432,9 +446,14 @@ through the MODEL_PARAMS macro.
      - 100
      - Largest rate of the differential output (V/µs)
      - Forced-code MDAC run, full-scale step
-   * - TAU_TRACK_NS, TAU_COMP_NS
-     - 0.5, 0.5
-     - Tracking time constants of the MDAC and comparator inputs
+   * - TAU_P0_NS to TAU_P4_NS, TAU_N0_NS to TAU_N4_NS
+     - 0.5
+     - Tracking time constant of each MDAC side with its pin at 0.6, 0.75,
+       0.9, 1.05 and 1.2 V, interpolated between the levels
+     - Tracking AC run through 50 Ω at five levels
+   * - TAU_COMP_NS
+     - 0.5
+     - Tracking time constant of the comparator inputs
      - Tracking AC run through 50 Ω
    * - NOISE_UV
      - 0
@@ -455,7 +474,8 @@ through the MODEL_PARAMS macro.
      - none
 
 The model samples at the PH1E fall, the MDAC and the comparators each
-following the pins with its own time constant. The comparators decide on
+following the pins with its own time constant, the MDAC's taken at the
+present voltage of each pin. The comparators decide on
 their sample at the PH1 fall. In PH2 the residue is::
 
    vout = (CS·vs − CD·D·VREF + CF·err(D)) / (CF + (CS + CP)/A(vout))
@@ -472,26 +492,28 @@ levels of the full-scale staircase from −600 to +600 mV (80 mV apart), each
 from power-down, and compares their residue errors referred to the input,
 level by level. It then runs the model alone with an ideal 8-bit back end on
 a coherent full-scale sine (251 cycles in 1024 samples, 0.59 V) for the
-SNDR at 10 bits, and runs DR8 on the model: a full-scale sine near 1.25 MHz
-(511 cycles in 1024 samples) with every threshold moved by +54 mV and then
-by −54 mV, whose residue must stay within VREF. The figures are in section
-4 (rows model_agreement, sndr and dr8_model).
+SNDR at 10 bits, and again near Nyquist (511 cycles, 1.248 MHz), where the
+tracking of both samplers matters most. It then runs DR8 on the model: the
+same tone near Nyquist with every threshold moved by +54 mV and then by
+−54 mV, whose residue must stay within VREF. The figures are in section 4
+(rows model_agreement, sndr and dr8_model), and the second tone's SNDR is
+printed as sndr_nyquist_db.
 
 In the CI run named in section 4 the model agrees with the transistors within
-0.111 mV at tt, 0.074 mV at ss_cold and 0.195 mV at ff_hot, against a limit
+0.084 mV at tt, 0.051 mV at ss_cold and 0.143 mV at ff_hot, against a limit
 of 0.3 mV. With the noise of the noise bench added to each sample (107 to
-124 µV), its SNDR with an ideal back end is 61.2 to 61.4 dB. With every
-threshold moved by 54 mV either way, the residue on the 1.25 MHz sine peaks
-at 93.2 % of VREF at every corner. The largest differences come at codes
-other than zero, where the stage reads up to 0.1 mV more than the
-forced-code MDAC run from which the model takes its DAC errors, and at the
-outer codes at ff_hot, where the stage's error grows with the output swing
-somewhat faster than the loop's gain at ±0.6 V predicts (design notes,
-7.1).
+124 µV), its SNDR with an ideal back end is 61.2 to 61.5 dB, and 61.5 to
+61.6 dB for the tone near Nyquist. With every threshold moved by 54 mV
+either way, the residue on the 1.25 MHz sine peaks at 93.3 % of VREF at
+every corner. The largest differences come at codes other than zero, where
+the stage reads more than the forced-code MDAC run from which the model
+takes its DAC errors, and at the outer codes at ff_hot, where the stage's
+error grows with the output swing somewhat faster than the loop's gain at
+±0.6 V predicts (design notes, 7.1).
 
 .. figure:: residue_transfer.png
 
-   Residue transfer at tt: transistor stage on 16 levels (core extracted)
+   Residue transfer at tt: transistor stage on 16 levels (assembled core extracted)
    and the model on a 241-level ramp, model bench of the CI run named in
    section 4.
 
@@ -503,26 +525,40 @@ somewhat faster than the loop's gain at ±0.6 V predicts (design notes,
 7. Layout
 =========
 
-The multiplying DAC core is drawn by one Magic Tcl script a block from the
-kit's device generators (layout/). Each block has its own sign-off
-configuration with DRC in the kit's KLayout deck and in Magic's full rules,
-LVS against its netlist, and one row on the block alone. The blocks and the
-figures of the signoff run of commit 0c3e195 are given below.
+The multiplying DAC core is drawn as one cell, vs_mdac, by layout/vs_mdac.tcl,
+which places the three blocks below as subcells and wires them. The OTA sits
+below the array with its inputs on the axis between XP and XN, and the CMFB
+beside it. XP and XN run from the
+array to the OTA inputs as a mirrored pair with VSS shields on metal3 and
+metal4, OUTP and OUTN run on neighbouring tracks and cross both summing
+routes under a VSS plate, and no phase or DAC line runs beside a summing
+route. Each block is drawn by a Magic Tcl script of its own from the kit's
+device generators (layout/). The core and each block have their own
+sign-off configuration with DRC in the kit's KLayout deck and in Magic's full
+rules, LVS against the netlist, and one row on the cell alone. The cells and
+the figures of the signoff run named in section 4 are given below.
 
 .. list-table::
    :header-rows: 1
    :widths: 18 16 40 26
 
-   * - Block
+   * - Cell
      - Size (µm)
      - Arrangement
-     - Row on the block alone, worst corner
+     - Row on the cell alone, worst corner
+   * - vs_mdac
+     - 326 × 346
+     - The three blocks below with the routes between them; the summing
+       routes add 13.6 fF to each side and nothing from a control line
+     - Difference of the summing-node steps 0.024 mV at ss_cold (≤ 0.10 mV)
    * - vs_mdac_array
-     - 287 × 189
+     - 326 × 203
      - Eight 300 fF units in common centroid (P1 N2 N3 P4 over N4 P3 P2
-       N1) inside a ring of 16 dummy units, summing nodes on metal5 routed
-       alike, switches and drivers centred below
-     - Summing-node parasitic 85.3 fF at ss_cold (≤ 150 fF)
+       N1) inside a ring of 16 dummy units, summing nodes on metal5 over VSS
+       shields, a VSS roof over every bottom-plate line, switches and
+       drivers centred below
+     - Summing-node parasitic 99.1 fF at ss_cold (≤ 150 fF); every DAC unit within
+       0.030 % of the feedback unit at ff_hot (≤ 0.05 %)
    * - vs_ota
      - 85 × 131
      - Input pair AABBBBAA with end dummies, mirrors built of unit fingers
@@ -535,6 +571,10 @@ figures of the signoff run of commit 0c3e195 are given below.
 
 The pictures below are drawn by layout/plot_layout.py from the GDS that
 `make layout` writes, and `make datasheet` redraws them.
+
+.. figure:: vs_mdac_layout.png
+
+   vs_mdac as drawn, the assembled core.
 
 .. figure:: vs_mdac_array_layout.png
 

@@ -198,6 +198,17 @@ clkdlybuf4s50_1. An nfet_01v8 with 3 µm fingers at 0.15 µm length fails at
 ff and 85 C with a negative mobility, so nfet fingers are kept at 1, 2 or
 4 µm.
 
+3.7 Tracking lag after the wider MDAC switches
+----------------------------------------------
+
+The wider input switches of 1.4 cut the MDAC's tracking delay at ss_cold
+from about 1.75 to 1.35 ns, while the comparators' input plates track as
+before, so the difference between the two sampled inputs on a full-scale
+1.25 MHz sine rose from 1.6 to 3.8 mV (subadc_dynamic bench, assembled core
+extracted). It stays within the 20 mV that the redundancy leaves after the
+offsets and the fixed threshold errors, and the comparators' track switches
+were not changed.
+
 4. Simulation
 =============
 
@@ -244,8 +255,8 @@ VREF at the bench sources, while the stage's own ladder current through the
 stage and wake benches now take VREF at the stage pins, which is what the
 DAC subtracts, and the error fell to 0.16 mV.
 
-4.4 Stage run over its CPU budget (open)
-----------------------------------------
+4.4 Stage run over its CPU budget
+---------------------------------
 
 At reltol 1e-4 with 0.5 ns steps one stage run at tt took 35 CPU-minutes,
 against a budget of 8. Steps of up to 10 ns in the quiet parts of each phase,
@@ -261,6 +272,13 @@ Three attempts to meet the budget are recorded as "Stage run CPU time",
 attempts 1 to 3: looser error control, other tolerances and integration
 methods, and device bypass. Every setting that met the budget moved the
 residue error by 0.08 to 0.64 mV, so none was kept.
+
+With the core drawn as one cell, the array redrawn with its wide input
+switches and the P1 drivers of 1.6, one stage run at tt took 7.3 CPU-minutes
+alone on commit c0af58d (`signoff sim` of the stage bench at tt and
+2.5 MS/s, with its extraction), within the budget, at the same tolerances
+and with a residue error of 0.222 mV. Which of these changes saved the time
+was not isolated.
 
 4.5 Control vectors named like nodes
 ------------------------------------
@@ -458,6 +476,15 @@ in the 0.4 µm spacing against the legs' via pads, and lone via pads of
 via pads are 0.5 µm square. The CMFB's CMC and P2 pins lie 0.69 µm apart, so
 their metal4 runs are 0.3 µm wide and the script stops when two nets' runs
 come closer than 0.65 µm.
+
+6.10 Fault patch on a redrawn file
+----------------------------------
+
+After the array was redrawn, the planted fault that drives the dummies from
+G1E no longer applied, because the comment of the top-plate switch beside
+its lines had changed, and the first CI run of the new array stopped at the
+fault check. The patch was made again from the present netlist and layout
+script, with the same two changes.
 
 7. Model
 ========

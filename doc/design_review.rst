@@ -37,7 +37,7 @@ means that no run covers the finding so far.
      - PD is synchronised, PD_SYNC gates every phase in vs_clocks and the
        counter is clock-gated, so only the two synchroniser flops toggle.
      - wake bench, pd_current_ua with all three phases running at 2.5 MHz:
-       0.71 µA at ff_hot
+       0.63 µA at ff_hot
    * - DR2
      - high
      - Four-input StrongARM at ss_cold with the input common mode at 0.85 V:
@@ -53,7 +53,7 @@ means that no run covers the finding so far.
      - The OTA is open loop during PH1, so any offset drives it to a rail and
        PH2 starts with a 1.8 V step.
      - OTA outputs shorted to VCM while P1 or OTARST is high (RST).
-     - stage bench, ph2_start_mv at every corner: 28 to 72 mV, far from a
+     - stage bench, ph2_start_mv at every corner: 70 to 113 mV, far from a
        rail. The OTA, driven by the charge that the opening input switches
        leave on the summing nodes, pulls its outputs apart against reset
        switches of about 2 kΩ.
@@ -62,7 +62,7 @@ means that no run covers the finding so far.
      - Settling at ff_hot: gm falls by about 0.7 at 85 C and the response
        rings at 60° phase margin.
      - GBW of at least 45 MHz at 85 C, phase margin designed for 65°.
-     - loop bench: GBW 71.3 MHz and phase margin 83.4° at ff_hot; stage bench
+     - loop bench: GBW 68.4 MHz and phase margin 83.6° at ff_hot; stage bench
        at ff_hot
    * - DR5
      - medium
@@ -76,7 +76,7 @@ means that no run covers the finding so far.
        the summing-node parasitic exceeds 160 fF.
      - OTA share held to 75 µV; kT/C taken from the Cs and Cp of the netlist
        at the corner.
-     - noise bench at ff_hot: 124 µV with Cs = 1109 fF and Cp = 152 fF
+     - noise bench at ff_hot: 124 µV with Cs = 1109 fF and Cp = 178 fF
        (estimate from .noise plus kT/C)
    * - DR7
      - medium
@@ -91,12 +91,13 @@ means that no run covers the finding so far.
      - The MDAC tracks with τ up to 5 ns while the comparators saw the pins
        directly: 23.6 mV of skew at a full-scale 1.25 MHz input.
      - Comparators sample at the P1E fall like the MDAC; LVT transmission
-       gates and an LVT top-plate switch give τ of about 1.5 ns at ss_cold.
-     - subadc_dynamic bench on transistors at ss_cold (FC3): 1.6 mV between
+       gates and an LVT top-plate switch give τ of 1.27 to 1.42 ns at
+       ss_cold.
+     - subadc_dynamic bench on transistors at ss_cold (FC3): 3.8 mV between
        the sampled inputs of the sub-ADC and the MDAC. DR8 on the model
        (project row dr8_model, every corner): a full-scale sine near
        1.25 MHz with every threshold moved by +54 mV and by -54 mV keeps the
-       residue within 93.3 % of VREF (CI run of commit 0c3e195).
+       residue within 93.3 % of VREF.
    * - DR9
      - low
      - Power-up with PD low leaves the sequencer flops in arbitrary states,
@@ -111,10 +112,10 @@ means that no run covers the finding so far.
        while one run stays under about 12 CPU-minutes.
      - Stage run held under 8 CPU-minutes with 32 levels; circuit faults
        aimed at short benches.
-     - README: one stage run at tt over its 8 CPU-minute budget, listed as
-       out of reach after three recorded attempts; the model bench compares
-       on 16 levels; CI of commit 0c3e195 took 1314 s of wall time and
-       131.1 CPU-minutes
+     - README: one stage run at tt took 7.3 CPU-minutes alone on commit
+       c0af58d, within its budget of 8 (three earlier attempts are
+       recorded); the model bench compares on 16 levels; CI of commit
+       c0af58d took 1131 s of wall time and 103.8 CPU-minutes
 
 2. Second review
 ================
@@ -189,7 +190,7 @@ vs_cmfb extracted and the rest on the schematic.
      - sub-ADC threshold search of the model bench, project row
        subadc_threshold (worst of six thresholds, found to 1.5 mV by
        bisection, at most 10 mV) at every corner: 4.5 mV within 1.5 mV at
-       tt, ss_cold and ff_hot (CI run of commit 0c3e195)
+       tt, ss_cold and ff_hot
    * - FC2
      - high
      - The gate-side reset switches measure 1.9 MΩ at ss_cold, so a
@@ -199,7 +200,7 @@ vs_cmfb extracted and the rest on the schematic.
        reset.
      - subadc_dynamic bench at ss_cold, samples alternating between +0.55
        and -0.55 V: project row alternating_codes (no code error), and the
-       gate memory printed (0.0005 mV)
+       gate memory printed (0.0038 mV)
    * - FC3
      - high
      - Standard-Vt track and tap gates of about 300 kΩ at ss_cold lag a
@@ -208,7 +209,7 @@ vs_cmfb extracted and the rest on the schematic.
      - subadc_dynamic bench at ss_cold, project row tracking_lag: the
        difference between the sampled input of the middle comparator and of
        the MDAC at the zero crossings of a full-scale 1.25 MHz sine, at most
-       20 mV (1.6 mV), each sampler read at its own gate edge
+       20 mV (3.8 mV), each sampler read at its own gate edge
    * - FC4
      - medium
      - The ladder's top cut switch drops 10.4 mV at ss_cold, so the ±375 mV
@@ -225,7 +226,7 @@ vs_cmfb extracted and the rest on the schematic.
        input beyond the sagged VREF to carry the residue beyond VREF by four
        times its excess. A forced-code MDAC bench puts the residue at ±0.6 V.
      - stage bench at every corner; forced-code MDAC run of the model bench,
-       project row residue_error_full_swing (at most 0.6 mV): 0.16, 0.16 and 0.19 mV at tt, ss_cold and ff_hot
+       project row residue_error_full_swing (at most 0.6 mV): 0.15, 0.17 and 0.15 mV at tt, ss_cold and ff_hot
    * - FC6
      - high
      - OTA gain at ±0.6 V output of 60.9 dB at ss, 85 °C, 1.71 V.
@@ -249,7 +250,7 @@ vs_cmfb extracted and the rest on the schematic.
      - Mirrors built from copies of their reference unit, which the width
        dependence of the models had put 15 % off.
      - loop bench vocm_v and stage bench output_cm_mv at every corner:
-       904 to 906 mV in the loop bench, and 4.5, 6.2 and 2.6 mV from VCM at the end of PH2 in the stage bench at tt, ss_cold and ff_hot
+       904 to 906 mV in the loop bench, and 4.7, 6.3 and 2.8 mV from VCM at the end of PH2 in the stage bench at tt, ss_cold and ff_hot
 
 4. Crossings
 ============
@@ -364,3 +365,124 @@ because the bench then started with PD low and left the CMFB without its
 preset charge. The bench now starts in power-down like the stage, and the
 figure above is from that version, run once more at both crossings. The OTA
 gain rows at both crossings also run in CI at every corner's process.
+
+The assembled core, the balanced array and the wide input switches changed
+the benches that hold the MDAC, so the pedestal, wake and sampling benches
+were run once more at both crossings on the circuits of commit c0af58d,
+outside CI, with `make -k -j6` on their crossing targets. The figures below
+are with vs_mdac extracted as one cell and the other blocks on the
+schematic. The loop gain at ±0.6 V output is held at both crossings in CI
+(section 5, RV3).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 20 20
+
+   * - Figure
+     - Target
+     - ss, 85 °C, 1.71 V
+     - ff, -20 °C, 1.71 V
+   * - Pedestal, each side (mV, pedestal)
+     - ≤ 1.0
+     - 0.048
+     - 0.003
+   * - Pedestal, difference of the sides (mV, pedestal)
+     - ≤ 0.10
+     - 0.022
+     - 0.006
+   * - Sampling error, 1.09 MHz full-scale sine (mV, sampling)
+     - ≤ 0.3
+     - 0.062
+     - 0.036
+   * - Wake-up (µs) and power-down current (µA), wake
+     - ≤ 4, ≤ 2
+     - 3.59, 0.10
+     - 3.59, 0.07
+
+5. Review of the drawn core
+===========================
+
+The design with its three core blocks drawn one by one was reviewed against
+its netlists, benches, layout scripts and extracted array. Each finding
+below is a failing case on that design, with the fix now in it and the run
+that covers it. Figures are from the CI run named in the README's results,
+with the assembled core vs_mdac extracted in every bench that holds the
+whole MDAC, unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 36 30 30
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - RV1
+     - high
+     - vs_mdac joined the three extracted blocks with ideal nets, so the
+       summing-node, output, CMC and control routes between them were
+       neither drawn nor extracted. One-sided coupling of 0.1 fF from a line
+       that switches after the top plates open puts 0.15 mV on one summing
+       node, and 1 fF of unmatched OUTP to XP coupling moves one side's
+       feedback by 0.33 %.
+     - The core is drawn as one cell (layout/vs_mdac.tcl) from the three
+       blocks: the OTA under the array's centre, XP and XN as a mirrored
+       pair shielded by VSS on metal3 and metal4, OUTP and OUTN routed alike
+       and crossing both summing routes under a VSS plate, and no control
+       line beside either route. The routes add 13.6 fF to XP and to XN, and
+       nothing from a control line.
+     - signoff/vs_mdac.toml: DRC in both decks, LVS, extraction and the
+       pedestal difference on the core alone; every bench of the stage
+       configuration that holds vs_mdac simulates its extraction (README,
+       netlist column); planted fault p1e_beside_xp
+   * - RV2
+     - medium
+     - The pedestal row judged the larger one-sided step, not the difference
+       between the sides that reaches the residue, so an asymmetry of 0.44 mV
+       would pass.
+     - Rows on the difference, at most 0.10 mV (the plan's charge-injection
+       share), in the stage configuration and on the assembled core alone.
+     - pedestal bench, rows pedestal_diff at every corner:
+       0.0006, 0.024 and 0.013 mV at tt, ss_cold and ff_hot
+   * - RV3
+     - medium
+     - The OTA gain rows at ±0.6 V output assumed a feedback factor of
+       0.225, where the extracted core gives 0.19, and the swing loop gain
+       took the voltage injection alone. At the 70 dB floor the finite-gain
+       error would be 0.25 mV against the 0.21 mV share.
+     - The loop bench reads the loop gain at ±0.6 V output with both
+       injections and prints it with its feedback factor. Rows hold it at
+       57.1 dB (0.6 V over 4 × 0.21 mV) at every corner and at both
+       crossings. The 70 dB OTA rows stay as the OTA's own floor, and the
+       comments that assumed 0.225 now give 0.19.
+     - loop bench, rows loop_gain_swing, loop_gain_swing_hot and
+       loop_gain_swing_cold: 58.06 dB worst, at ss, 85 °C and 1.71 V
+   * - RV4
+     - medium
+     - The array's routing gave its units unequal coupling to their own
+       summing node, up to 0.34 % between a DAC unit and the feedback unit
+       at tt, which the forced-code DAC errors showed (0.15, 0.06 and
+       0.12 mV for D = 1, 2, 3) and the row on the whole side averaged away.
+     - Identical wiring for every unit under a VSS roof, summing nodes on
+       metal5 over a VSS shield through the jog, and outputs off the
+       summing-node stubs (design notes, 6.7). The worst unit is within
+       0.030 % of the feedback unit, and the forced-code DAC errors are
+       at most 0.051 mV at tt.
+     - array bench, project row unit_ratio (every DAC unit within 0.05 % of
+       the feedback unit, each side) in signoff/vs_mdac_array.toml
+   * - RV5
+     - medium
+     - The bottom-plate gates made the tracking time constant follow the
+       input (1.39 to 1.97 ns a side at ss, -20 °C, 1.71 V), about 1 mV peak
+       at the input on a full-scale 1.25 MHz sine, where no bench looked.
+     - Input switches of 2 × 16 µm LVT nfet and 3 × 16 µm LVT pfet a unit,
+       so the top-plate switch sets τ (1.27 to 1.42 ns at ss_cold). The
+       devices of the untimed P1 rise are narrow and long, so the wider
+       drivers add no power-down leakage (design notes, 1.6). The model takes
+       τ(VINP) and τ(VINN) from the tracking deck at five levels, and the
+       model bench prints the SNDR of a second tone near Nyquist.
+     - sampling bench, project row sampling_error (16 samples of a
+       full-scale 1.09 MHz sine, codes forced, against a delayed ideal
+       sampler, at most 0.3 mV): 0.044, 0.098 and 0.042 mV at tt,
+       ss_cold and ff_hot; model bench, sndr_nyquist_db

@@ -470,7 +470,8 @@ whole MDAC, unless a row says otherwise.
        0.030 % of the feedback unit, and the forced-code DAC errors are
        at most 0.051 mV at tt.
      - array bench, project row unit_ratio (every DAC unit within 0.05 % of
-       the feedback unit, each side) in signoff/vs_mdac_array.toml
+       the feedback unit, each side) in signoff/vs_mdac_array.toml; planted
+       fault roof_gap_missing
    * - RV5
      - medium
      - The bottom-plate gates made the tracking time constant follow the
@@ -485,4 +486,5 @@ whole MDAC, unless a row says otherwise.
      - sampling bench, project row sampling_error (16 samples of a
        full-scale 1.09 MHz sine, codes forced, against a delayed ideal
        sampler, at most 0.3 mV): 0.044, 0.098 and 0.042 mV at tt,
-       ss_cold and ff_hot; model bench, sndr_nyquist_db
+       ss_cold and ff_hot; planted fault input_pfet_regular_vt; model
+       bench, sndr_nyquist_db

@@ -569,11 +569,11 @@ the figures of the signoff run named in section 4 are given below.
      - CCP CRP CRN CCN in one row, mirrored about the centre line
      - Mismatch of the two CC 0.018 % at ff_hot (≤ 0.5 %)
 
-The ports of vs_mdac whose nets are joined in its channel (VCM, CMC, OUTP,
-OUTN, VDD, VSS, P1 and P2) are labelled on their channel tracks. The other
-ports, P1E, RST, PDS, the DAC controls and the bias lines among them, are
-labelled on the pins of the block that uses them, inside the cell, and are
-reached from above at the stage's top level. The VDD track of the channel is
+The ports of vs_mdac whose nets are joined in its channel (VCM, OUTP, OUTN,
+VDD, VSS, P1 and P2) are labelled on their channel tracks. The other ports,
+among them the inputs, the references, P1E, RST, PDS, the DAC controls and
+the bias lines, are labelled on the pins of the block that uses them, inside
+the cell, and are reached from above at the stage's top level. The VDD track of the channel is
 about 200 µm of 1.6 µm metal2, roughly 16 Ω, which the capacitance-only
 extraction leaves out, so the top level straps the supplies.
 

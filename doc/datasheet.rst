@@ -224,7 +224,7 @@ comes from the model, the schematic or the extracted core.
 
 The benches also print figures that the tables above do not hold, and
 those are given at each corner in sections 4.1, 4.2 and 5. They are from
-the signoff run of commit c0af58d. The stage, wake, noise and pedestal
+the signoff run of commit 6bce01a. The stage, wake, noise and pedestal
 benches simulate the assembled core vs_mdac from its extracted layout
 (capacitance only), the loop bench simulates vs_mdac_array, vs_ota and
 vs_cmfb from their own extracted layouts, because it opens the loop between

@@ -115,7 +115,7 @@ means that no run covers the finding so far.
      - README: one stage run at tt took 7.3 CPU-minutes alone on commit
        c0af58d, within its budget of 8 (three earlier attempts are
        recorded); the model bench compares on 16 levels; CI of commit
-       c0af58d took 1131 s of wall time and 103.8 CPU-minutes
+       6bce01a took 1578 s of wall time and 139.6 CPU-minutes
 
 2. Second review
 ================

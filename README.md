@@ -31,7 +31,7 @@ VINN  ----+-|-|--|--------------------------+ |   +---------+
 
 ## Results
 
-The table gives the figures of the specification's rows and the project's own rows. Every figure comes from the `signoff run` of `.ci/run` on a clean clone of commit c0af58d, which ended in SIGNOFF PASS for the stage (signoff/valor_stage.toml), for the assembled core (signoff/vs_mdac.toml) and for each drawn block, and the last column says which netlist each figure comes from. "Assembled core extracted" means that vs_mdac, the MDAC core drawn as one cell with its array, OTA, CMFB and the routes between them, was simulated from its extracted layout (capacitance only), and the other blocks of the bench from their schematics with junction areas and estimated wire loads. "Core blocks extracted" means that vs_mdac_array, vs_ota and vs_cmfb were simulated from their own extracted layouts, without the routes between them, because the loop bench must open the loop between the array and the OTA. "Schematic" means that the bench holds no drawn block, and "model" that the figure comes from the real-number model. signoff labels these rows "met on the schematic", because the stage configuration is of kind models and holds blocks that are not drawn; its run folders show the drawn cells taken from Magic's extraction. Later commits change only documents and the pending list. The worst corner is taken over tt, ss_cold and ff_hot.
+The table gives the figures of the specification's rows and the project's own rows. Every figure comes from the `signoff run` of `.ci/run` on a clean clone of commit 6bce01a, which ended in SIGNOFF PASS for the stage (signoff/valor_stage.toml), for the assembled core (signoff/vs_mdac.toml) and for each drawn block, and the last column says which netlist each figure comes from. "Assembled core extracted" means that vs_mdac, the MDAC core drawn as one cell with its array, OTA, CMFB and the routes between them, was simulated from its extracted layout (capacitance only), and the other blocks of the bench from their schematics with junction areas and estimated wire loads. "Core blocks extracted" means that vs_mdac_array, vs_ota and vs_cmfb were simulated from their own extracted layouts, without the routes between them, because the loop bench must open the loop between the array and the OTA. "Schematic" means that the bench holds no drawn block, and "model" that the figure comes from the real-number model. signoff labels these rows "met on the schematic", because the stage configuration is of kind models and holds blocks that are not drawn; its run folders show the drawn cells taken from Magic's extraction. Later commits change only documents. The worst corner is taken over tt, ss_cold and ff_hot.
 
 | Row | Limit | tt | Worst (corner) | Bench | Netlist |
 |---|---|---|---|---|---|
@@ -71,9 +71,9 @@ The model bench simulates its block runs through the same netlists as the stage 
 
 The sampling row holds the DAC's own error at each code as well. The same 16 samples taken from a slow tone read 0.025 to 0.031 mV, and the part of the error that grows with the input's slope is 0.028 to 0.105 mV, the largest at ss_cold.
 
-All four planted faults of the stage and the core were caught in the same run. The array's dummies driven by the switch gate itself raised the pedestal to 13.1 to 23.2 mV. The +75 mV comparator wired to the tap pair of the +225 mV comparator put its taps 147.4 to 147.8 mV from their place, which the model bench reads before its threshold search (ladder tap row), so no model was made. A sequencer that counts seven edges failed 3399 of 11334 checks of the sequencer bench on the RTL, as many on the gate netlist, and 8 of 66 on transistors. P1E brought down beside the XP route of the assembled core, in place of its shield, put 0.68 to 1.46 mV between the summing-node steps of the two sides (row on the assembled core alone).
+All six planted faults of the stage and the core were caught in the same run. The array's dummies driven by the switch gate itself raised the pedestal to 13.1 to 23.2 mV. The +75 mV comparator wired to the tap pair of the +225 mV comparator put its taps 147.4 to 147.8 mV from their place, which the model bench reads before its threshold search (ladder tap row), so no model was made. A sequencer that counts seven edges failed 3399 of 11334 checks of the sequencer bench on the RTL, as many on the gate netlist, and 8 of 66 on transistors. P1E brought down beside the XP route of the assembled core, in place of its shield, put 0.68 to 1.46 mV between the summing-node steps of the two sides (row on the assembled core alone). Regular-threshold pfets in the input switches, in the netlist and the layout alike, gave a sampling error of 7.55 mV at ss_cold and 0.44 mV at ff_hot. The VSS roof left off the last column gap of the array put unit N1 0.105 to 0.134 % away from the feedback unit (row on the array alone).
 
-The crossings (ss at 85 °C and 1.71 V, ff at -20 °C and 1.71 V) were run once outside CI with `make -k -j crossings`. Their figures are in the design review, section 4, and every row holds there. That run predates the model bench and the assembled core. The model bench was run at both crossings on commit 0c3e195: agreement 0.080 and 0.152 mV, SNDR 61.1 and 61.4 dB, and every row of its own holds. The pedestal, wake and sampling benches were run at both crossings once more on the circuits of commit c0af58d, and the loop gain rows hold both crossings in CI.
+The crossings (ss at 85 °C and 1.71 V, ff at -20 °C and 1.71 V) were run once outside CI with `make -k -j crossings`. Their figures are in the design review, section 4, and every row holds there. That run predates the model bench and the assembled core. The model bench was run at both crossings on commit 0c3e195: agreement 0.080 and 0.152 mV, SNDR 61.1 and 61.4 dB, and every row of its own holds. The pedestal, wake and sampling benches were run at both crossings once more on the circuits of commit c0af58d, which 6bce01a keeps, and the loop gain rows hold both crossings in CI.
 
 ## Set-up and use
 
@@ -106,7 +106,7 @@ The project needs these tools on the PATH, as the machine image provides them: `
 
 The stage and wake benches run at reltol 1e-3 with trtol 1 and steps of up to 10 ns. In a one-time comparison at tt, on the schematic before the core was drawn, this gave the same 33 codes as reltol 1e-4 with 0.5 ns steps, and residue errors within 0.018 mV of it. The wake bench, compared once at tt with the core extracted, gave the same wake-up time, but its power-down current reads about 0.1 µA high at these settings (0.128 against 0.020 µA), so the power-down figures in the table are pessimistic (design notes, 4.1).
 
-In the `.ci/run` on a clean clone of commit c0af58d (8 cores) the whole run took 1131 s of wall time and 103.8 CPU-minutes (user and system of every child, as `.ci/run` prints them), against an aim of 30 minutes and a budget of 150 CPU-minutes, so a machine with 2 cores needs at least 52 of its 120 minutes. The six stage runs took about 51 minutes of it, the three model bench runs about 30 and the three sampling runs about 9 (from the times of their run folders, 8 runs side by side). One stage run at tt, rerun alone with `signoff sim` on commit c0af58d at 2.5 MS/s, took 7.3 CPU-minutes against a budget of 8, so the budget that three recorded attempts had missed at 9.5 CPU-minutes is now met (design notes, 4.4).
+In the `.ci/run` on a clean clone of commit 6bce01a (8 cores) the whole run took 1578 s of wall time and 139.6 CPU-minutes (user and system of every child, as `.ci/run` prints them), against an aim of 30 minutes and a budget of 150 CPU-minutes, so a machine with 2 cores needs at least 70 of its 120 minutes. The six stage runs took about 54 minutes of it, the three model bench runs about 32, the three sampling runs about 11 and the planted faults of the stage about 11, most of it the three sampling runs of the input-switch fault (from the times of their run folders, 8 runs side by side). One stage run at tt, run alone with `signoff sim` at 2.5 MS/s on commit c0af58d, whose circuits 6bce01a keeps, took 7.3 CPU-minutes against a budget of 8, so the budget that three recorded attempts had missed at 9.5 CPU-minutes is now met (design notes, 4.4).
 
 ## Files
 

@@ -71,7 +71,7 @@ The model bench simulates its block runs through the same netlists as the stage 
 
 The sampling row holds the DAC's own error at each code as well. The same 16 samples taken from a slow tone read 0.025 to 0.031 mV, and the part of the error that grows with the input's slope is 0.028 to 0.105 mV, the largest at ss_cold.
 
-All six planted faults of the stage and the core were caught in the same run. The array's dummies driven by the switch gate itself raised the pedestal to 13.1 to 23.2 mV. The +75 mV comparator wired to the tap pair of the +225 mV comparator put its taps 147.4 to 147.8 mV from their place, which the model bench reads before its threshold search (ladder tap row), so no model was made. A sequencer that counts seven edges failed 3399 of 11334 checks of the sequencer bench on the RTL, as many on the gate netlist, and 8 of 66 on transistors. P1E brought down beside the XP route of the assembled core, in place of its shield, put 0.68 to 1.46 mV between the summing-node steps of the two sides (row on the assembled core alone). Regular-threshold pfets in the input switches, in the netlist and the layout alike, gave a sampling error of 7.55 mV at ss_cold and 0.44 mV at ff_hot. The VSS roof left off the last column gap of the array put unit N1 0.105 to 0.134 % away from the feedback unit (row on the array alone).
+All six planted faults of the stage, the assembled core and the array were caught in the same run. The array's dummies driven by the switch gate itself raised the pedestal to 13.1 to 23.2 mV. The +75 mV comparator wired to the tap pair of the +225 mV comparator put its taps 147.4 to 147.8 mV from their place, which the model bench reads before its threshold search (ladder tap row), so no model was made. A sequencer that counts seven edges failed 3399 of 11334 checks of the sequencer bench on the RTL, as many on the gate netlist, and 8 of 66 on transistors. P1E brought down beside the XP route of the assembled core, in place of its shield, put 0.68 to 1.46 mV between the summing-node steps of the two sides (row on the assembled core alone). Regular-threshold pfets in the input switches, in the netlist and the layout alike, gave a sampling error of 7.55 mV at ss_cold and 0.44 mV at ff_hot. The VSS roof left off the last column gap of the array put unit N1 0.105 to 0.134 % away from the feedback unit (row on the array alone).
 
 The crossings (ss at 85 °C and 1.71 V, ff at -20 °C and 1.71 V) were run once outside CI with `make -k -j crossings`. Their figures are in the design review, section 4, and every row holds there. That run predates the model bench and the assembled core. The model bench was run at both crossings on commit 0c3e195: agreement 0.080 and 0.152 mV, SNDR 61.1 and 61.4 dB, and every row of its own holds. The pedestal, wake and sampling benches were run at both crossings once more on the circuits of commit c0af58d, which 6bce01a keeps, and the loop gain rows hold both crossings in CI.
 

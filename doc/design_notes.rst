@@ -8,9 +8,10 @@ valor-stage design notes
 ========================
 
 Each note gives a failure met while building the stage, its cause and the
-fix. Figures come from schematic simulations at the corner named. Where a
-note names a bench, the figure is from that bench of the project; otherwise
-it is from a scratch deck that is not kept in the project.
+fix. Figures come from simulations at the corner named, on the schematic
+unless the note says that a block was extracted. Where a note names a bench,
+the figure is from that bench of the project; otherwise it is from a scratch
+deck that is not kept in the project.
 
 1. MDAC array
 =============
@@ -47,6 +48,47 @@ covers both non-overlap gaps (RST = OTARST or not P2). The output when P2
 rises is still 50 to 116 mV over the corners (stage bench), because the OTA,
 driven by the same charge, pulls against reset switches of about 2 kΩ.
 Stronger reset switches are not made yet.
+
+1.4 Tracking time constant that followed the input
+--------------------------------------------------
+
+On a full-scale 1.09 MHz sine with the codes forced, the MDAC's held value
+missed an ideal sampler with the best-fit delay, gain and offset by 0.68 mV
+at the input at ss_cold, against a sampling share of 0.3 mV (sampling bench,
+core extracted). Of that, 0.59 mV grew with the input's slope. The LVT
+bottom-plate gates of 4 and 8 µm rose to 1.7 kΩ at mid-scale at ss_cold, so
+each side's time constant ran from 1.39 ns at 0.6 V to 1.97 ns at 0.9 V, and
+the lag τ(v)·dv/dt held a part that no single delay removes. Each unit's
+input switch is now two 16 µm LVT nfets and three 16 µm LVT pfets, 45 to
+241 Ω over 0.6 to 1.2 V at ss_cold, so the 840 Ω top-plate switch sets the
+time constant: 1.27 to 1.42 ns at ss_cold and 0.29 to 0.33 ns at ff_hot
+(AC run of the extracted array). Wider gates gain little more, because the
+50 Ω source against the nonlinear gate and junction capacitance leaves about
+0.1 ns of spread. The input load of a side grew from 1.8 to 2.8 pF, 0.14 ns
+on 50 Ω. The sampling bench now reads 0.044, 0.098 and 0.042 mV at tt,
+ss_cold and ff_hot (assembled core extracted).
+
+1.5 Slow P1 edges after the wider switches
+------------------------------------------
+
+The wider input gates put five times the gate load on P1B and P1T. The
+first driver chain with two more stages sat at the far end of the driver
+group, and its two new inner nets ran about 100 fF of track each to the
+spine, so P1B came 1.9 ns after P1 at ss_cold (array extracted). The chain
+now sits next to the spine and its first two stages are larger, for edges
+of 0.35 ns (P1B) and 0.19 ns (P1T) at ss_cold, extracted.
+
+1.6 Power-down leakage of the wider P1 drivers
+----------------------------------------------
+
+With the larger P1 chain of 1.5 the power-down current at ff_hot rose from
+0.71 to 1.54 µA, all of it from VDD (wake bench, assembled core extracted).
+P1 stays low in power-down, so the devices that make the P1 rise, 26 µm of
+pfet and 7 µm of nfet at a length of 0.15 µm, were off and leaking at 85 °C.
+Only the P1 fall is timed, so those devices are now narrow and 0.3 to
+0.35 µm long. The power-down current at ff_hot is 0.63 µA (wake bench), and
+P1B and P1T still come within 10 % of their rails 8 ns after the P1 rise at
+ss_cold (scratch run on the assembled core, extracted).
 
 2. OTA, CMFB and bias
 =====================
@@ -447,9 +489,10 @@ extracted). The rest, about 0.07 fF between the middle and edge columns,
 follows where the metal4-to-metal5 vias sit, and dummy tabs did not remove
 it.
 
-The forced-code DAC errors at tt are now 0.024, 0.007 and 0.017 mV at the
-input for D = 1, 2 and 3, and 0.053, 0.032 and 0.042 mV for D = -1, -2 and
--3 (model bench, forced-code run, assembled core extracted).
+The forced-code DAC errors at tt are now 0.025, 0.008 and 0.017 mV at the
+input for D = 1, 2 and 3, and 0.051, 0.031 and 0.040 mV for D = -1, -2 and
+-3 (model bench, forced-code run, assembled core extracted, CI run named in
+the README).
 
 The first unit ratios were taken at 1 MHz, where a DAC switch of a few kΩ
 against about 0.4 pF took 0.01 % off a unit's current at ss_cold. They are

@@ -61,10 +61,11 @@ each side's time constant ran from 1.39 ns at 0.6 V to 1.97 ns at 0.9 V, and
 the lag τ(v)·dv/dt held a part that no single delay removes. Each unit's
 input switch is now two 16 µm LVT nfets and three 16 µm LVT pfets, 45 to
 241 Ω over 0.6 to 1.2 V at ss_cold, so the 840 Ω top-plate switch sets the
-time constant: 1.27 to 1.42 ns at ss_cold and 0.29 to 0.33 ns at ff_hot
-(AC run of the extracted array). Wider gates gain little more, because the
-50 Ω source against the nonlinear gate and junction capacitance leaves about
-0.1 ns of spread. The input load of a side grew from 1.8 to 2.8 pF, 0.14 ns
+time constant. The tracking deck of the model bench (array extracted) reads
+0.74 to 0.79 ns over 0.6 to 1.2 V at ss_cold, against 1.08 to 1.57 ns with
+the first gates, and 0.20 to 0.24 ns at ff_hot. In a scratch sweep on the
+schematic, gates up to twelve times the first width still left some spread,
+from the 50 Ω source against the nonlinear gate and junction capacitance. The input load of a side grew from 1.8 to 2.8 pF, 0.14 ns
 on 50 Ω. The sampling bench now reads 0.044, 0.098 and 0.042 mV at tt,
 ss_cold and ff_hot (assembled core extracted).
 

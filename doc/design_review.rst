@@ -91,8 +91,8 @@ means that no run covers the finding so far.
      - The MDAC tracks with τ up to 5 ns while the comparators saw the pins
        directly: 23.6 mV of skew at a full-scale 1.25 MHz input.
      - Comparators sample at the P1E fall like the MDAC; LVT transmission
-       gates and an LVT top-plate switch give τ of 1.27 to 1.42 ns at
-       ss_cold.
+       gates and an LVT top-plate switch give τ of 0.74 to 0.79 ns at
+       ss_cold (tracking deck of the model bench).
      - subadc_dynamic bench on transistors at ss_cold (FC3): 3.8 mV between
        the sampled inputs of the sub-ADC and the MDAC. DR8 on the model
        (project row dr8_model, every corner): a full-scale sine near
@@ -478,7 +478,8 @@ whole MDAC, unless a row says otherwise.
        input (1.39 to 1.97 ns a side at ss, -20 °C, 1.71 V), about 1 mV peak
        at the input on a full-scale 1.25 MHz sine, where no bench looked.
      - Input switches of 2 × 16 µm LVT nfet and 3 × 16 µm LVT pfet a unit,
-       so the top-plate switch sets τ (1.27 to 1.42 ns at ss_cold). The
+       so the top-plate switch sets τ (0.74 to 0.79 ns at ss_cold in the
+       tracking deck of the model bench, against 1.08 to 1.57 ns before). The
        devices of the untimed P1 rise are narrow and long, so the wider
        drivers add no power-down leakage (design notes, 1.6). The model takes
        τ(VINP) and τ(VINN) from the tracking deck at five levels, and the

@@ -11,7 +11,8 @@
 * The resistance of an input switch peaks near mid-scale, so the input
 * switches are made wide enough that the top-plate switch, which always sits
 * at VCM, sets the tracking time constant. Over 0.6 to 1.2 V a side, tau runs
-* from 1.27 to 1.42 ns at ss_cold and from 0.29 to 0.33 ns at ff_hot.
+* from 0.74 to 0.79 ns at ss_cold and from 0.20 to 0.24 ns at ff_hot (tracking
+* deck, array extracted), against 1.08 to 1.57 ns at ss_cold with 4/8 um gates.
 
 .subckt vs_mdac_array VINP VINN VCM VREFP VREFN XP XN OUTP OUTN P1 P1E P2
 + UP1 DN1 MID1 UP2 DN2 MID2 UP3 DN3 MID3 VDD VSS

@@ -31,7 +31,7 @@ VINN  ----+-|-|--|--------------------------+ |   +---------+
 
 ## Results
 
-The table gives the figures of the specification's rows and the project's own rows. Every figure comes from the `signoff run` of `.ci/run` on a clean clone of commit 6bce01a, which ended in SIGNOFF PASS for the stage (signoff/valor_stage.toml), for the assembled core (signoff/vs_mdac.toml) and for each drawn block, and the last column says which netlist each figure comes from. "Assembled core extracted" means that vs_mdac, the MDAC core drawn as one cell with its array, OTA, CMFB and the routes between them, was simulated from its extracted layout (capacitance only), and the other blocks of the bench from their schematics with junction areas and estimated wire loads. "Core blocks extracted" means that vs_mdac_array, vs_ota and vs_cmfb were simulated from their own extracted layouts, without the routes between them, because the loop bench must open the loop between the array and the OTA. "Schematic" means that the bench holds no drawn block, and "model" that the figure comes from the real-number model. signoff labels these rows "met on the schematic", because the stage configuration is of kind models and holds blocks that are not drawn; its run folders show the drawn cells taken from Magic's extraction. Later commits change only documents. The worst corner is taken over tt, ss_cold and ff_hot.
+The table gives the figures of the specification's rows and the project's own rows. Every figure comes from the `signoff run` of `.ci/run` on a clean clone of commit 6bce01a, which ended in SIGNOFF PASS for the stage (signoff/valor_stage.toml), for the assembled core (signoff/vs_mdac.toml) and for each drawn block, and the last column says which netlist each figure comes from. "Assembled core extracted" means that vs_mdac, the MDAC core drawn as one cell with its array, OTA, CMFB and the routes between them, was simulated from its extracted layout (capacitance only), and the other blocks of the bench from their schematics with junction areas and estimated wire loads. "Core blocks extracted" means that vs_mdac_array, vs_ota and vs_cmfb were simulated from their own extracted layouts, without the routes between them, because the loop bench must open the loop between the array and the OTA. "Schematic" means that the bench holds no drawn block, and "model" that the figure comes from the real-number model. signoff labels these rows "met on the schematic", because the stage configuration is of kind models and holds blocks that are not drawn; its run folders show the drawn cells taken from Magic's extraction. Later commits change only documents and the comments of the array netlist, which no simulation reads. The worst corner is taken over tt, ss_cold and ff_hot.
 
 | Row | Limit | tt | Worst (corner) | Bench | Netlist |
 |---|---|---|---|---|---|

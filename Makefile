@@ -10,7 +10,8 @@ export TMPDIR := /tmp
 
 .PHONY: all stage corners crossings wake test unit signoff clean layout extract model datasheet
 
-BLOCK_CELLS  := vs_mdac_array vs_ota vs_cmfb
+CORE_CELLS   := vs_mdac_array vs_ota vs_cmfb
+BLOCK_CELLS  := $(CORE_CELLS) vs_comparator vs_ladder vs_bias
 LAYOUT_CELLS := $(BLOCK_CELLS) vs_mdac
 MAGICRC      := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -59,10 +60,10 @@ crossing-%-cold: seq layout
 # Each script draws its block from the kit's generators and writes the GDS
 # into the folder that Magic runs in. Magic exits 0 on a Tcl error, so the old
 # GDS is removed first and a missing one fails. The assembled core reads the
-# three block GDS from that folder.
+# three core blocks' GDS from that folder.
 layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
 
-build/layout/vs_mdac.gds: $(BLOCK_CELLS:%=build/layout/%.gds)
+build/layout/vs_mdac.gds: $(CORE_CELLS:%=build/layout/%.gds)
 
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout

@@ -29,8 +29,9 @@ PALETTE = [
 # Legend text goes on a layer that no kit uses
 LEGEND_LAYER = (1000, 0)
 
-WIDTH  = 800
-HEIGHT = 600
+WIDTH      = 800
+HEIGHT     = 600
+MIN_HEIGHT = 240
 
 
 def plot(gds_path, png_path):
@@ -46,11 +47,11 @@ def plot(gds_path, png_path):
     view.clear_layers()
 
     # Legend below the drawing, in memory only. A layer is listed only where
-    # the layout uses it.
+    # the layout uses it. A tall, narrow cell gets a legend wider than itself.
     used = [entry for entry in PALETTE if layout.find_layer(entry[0], entry[1]) is not None]
     frame = top.dbbox()
-    pitch = frame.width() / max(len(used), 1)
-    size = min(pitch * 0.25, frame.height() * 0.04)
+    pitch = max(frame.width(), frame.height()) / max(len(used), 1)
+    size = pitch * 0.12
     y = frame.bottom - 3 * size
     text_layer = layout.layer(*LEGEND_LAYER)
     for index, (layer, datatype, name, _, _) in enumerate(used):
@@ -76,8 +77,12 @@ def plot(gds_path, png_path):
 
     # Whole top cell, all levels
     view.max_hier()
+    # A long, low cell gets a low picture, so that the legend's text, whose
+    # size is fixed in pixels, stays clear of the drawing
     view.zoom_fit()
-    view.save_image_with_options(png_path, WIDTH, HEIGHT, 0, 1, 0, db.DBox(), False)
+    drawn = frame.height() + 5 * size
+    height = int(min(HEIGHT, max(MIN_HEIGHT, 1.15 * WIDTH * drawn / frame.width())))
+    view.save_image_with_options(png_path, WIDTH, height, 0, 1, 0, db.DBox(), False)
 
 
 if __name__ == "__main__":

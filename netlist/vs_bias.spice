@@ -53,14 +53,4 @@ XMD   PC    NB    VSS  VSS sky130_fd_pr__nfet_01v8 w=7   l=2   ad=2.03 as=2.03 p
 XMDD  PC    PC    VDD  VDD sky130_fd_pr__pfet_01v8 w=1.5 l=1        ad=0.44 as=0.44 pd=3.58  ps=3.58 ; narrow diode, holds the OTA folding nodes 0.21 V or more below VDD
 XMDZ  PC    PDB   VDD  VDD sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; pulls PC to VDD in power-down
 
-*==============================================================================
-* Wire estimates
-*==============================================================================
-CWNG  NG    VSS 3f
-CWPB  PB    VSS 20f
-CWNB  NB    VSS 10f
-CWNC  NC    VSS 10f
-CWPC  PC    VSS 10f
-CWREF NREF  VSS 10f
-
 .ends vs_bias

@@ -80,19 +80,4 @@ xlatchn onb   q     VSS VSS VDD VDD qb    sky130_fd_sc_hd__nor2_1
 xout    qb    VSS VSS VDD VDD OUT   sky130_fd_sc_hd__inv_1
 xdummy  q     VSS VSS VDD VDD qdum  sky130_fd_sc_hd__inv_1
 
-*------------------------------------------------------------------------------
-* Wire estimates
-*------------------------------------------------------------------------------
-cw_ap    ap    VSS 4f
-cw_an    an    VSS 4f
-cw_gp    gp    VSS 2f
-cw_gn    gn    VSS 2f
-cw_dp    dp    VSS 1f
-cw_dn    dn    VSS 1f
-cw_op    op    VSS 2f
-cw_on    on    VSS 2f
-cw_tail  tail  VSS 1f
-cw_strb  STRB  VSS 3f
-cw_out   OUT   VSS 10f
-
 .ends vs_comparator

@@ -10,8 +10,8 @@
 * so they are LVT and wide: about 20 ohm together at ss and 85 C, which moves
 * the +/-375 mV thresholds inward by under 2 mV. In power-down each gate sits
 * beyond its rail-side reference, so both are cut hard.
-xtop  top  pdst VREFP VDD sky130_fd_pr__pfet_01v8_lvt w=800 l=0.35 nf=80 ad=116 as=117.45 pd=823.2 ps=833.52 ; 10 ohm at ss and 85 C with Vsg of 1.2 V
-xbot  bot  pdsb VREFN VSS sky130_fd_pr__nfet_01v8_lvt w=200 l=0.15 nf=40 ad=29  as=29.73  pd=211.6 ps=217.06 ; 10 ohm at ss and 85 C with Vgs of 1.1 V
+xtop  top  pdst VREFP VDD sky130_fd_pr__pfet_01v8_lvt w=800 l=0.35 nf=20 ad=116 as=127.6  pd=805.8 ps=886.38 ; 10 ohm at ss and 85 C with Vsg of 1.2 V
+xbot  bot  pdsb VREFN VSS sky130_fd_pr__nfet_01v8_lvt w=200 l=0.15 nf=10 ad=29  as=34.8   pd=202.9 ps=243.48 ; 10 ohm at ss and 85 C with Vgs of 1.1 V
 xinv  PDS  VSS  VSS   VDD VDD pdsb sky130_fd_sc_hd__inv_4
 xbuf  PDS  VSS  VSS   VDD VDD pdst sky130_fd_sc_hd__buf_4
 
@@ -36,15 +36,5 @@ xr13  n12  T13  VSS sky130_fd_pr__res_high_po_5p73 l=3.1 ; as xr1
 xr14  T13  n14  VSS sky130_fd_pr__res_high_po_5p73 l=3.1 ; as xr1
 xr15  n14  n15  VSS sky130_fd_pr__res_high_po_5p73 l=3.1 ; as xr1
 xr16  n15  top  VSS sky130_fd_pr__res_high_po_5p73 l=3.1 ; as xr1
-
-* Wire estimates
-cw_top  top  VSS 10f
-cw_bot  bot  VSS 10f
-cw_t3   T3   VSS 8f
-cw_t5   T5   VSS 8f
-cw_t7   T7   VSS 8f
-cw_t9   T9   VSS 8f
-cw_t11  T11  VSS 8f
-cw_t13  T13  VSS 8f
 
 .ends vs_ladder

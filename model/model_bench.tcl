@@ -5,6 +5,7 @@ set root [pwd]
 source [file join $root meas residue.tcl]
 source [file join $root meas model.tcl]
 source [file join $root model model_params.tcl]
+source [file join $root meas deck.tcl]
 
 proc fail {message} {
     puts stderr "model bench: $message"
@@ -12,19 +13,10 @@ proc fail {message} {
 }
 
 proc read_text {file} {
-    if {![file readable $file]} {
-        fail "missing $file"
+    if {[catch {deck::read_text $file} text]} {
+        fail $text
     }
-    set channel [open $file r]
-    set text [read $channel]
-    close $channel
     return $text
-}
-
-proc write_text {file text} {
-    set channel [open $file w]
-    puts -nonewline $channel $text
-    close $channel
 }
 
 #==============================================================================
@@ -68,34 +60,10 @@ set work [file normalize $work]
 #==============================================================================
 # Transistor runs
 #==============================================================================
-# A deck gets signoff's header and netlist in place of its own models and
-# cells, and the wrappers from the project. edits maps a line of the deck to
-# its replacement, and each must be found exactly once.
 proc run_deck {name deck {edits {}}} {
-    global env root work
-    set lines [split [read_text [file join $root $deck]] \n]
-    set body {}
-    set found [dict create]
-    foreach line [lrange $lines 1 end] {
-        if {[dict exists $edits $line]} {
-            dict incr found $line
-            set line [dict get $edits $line]
-        }
-        regsub {^\.include\s+netlist/} $line ".include $root/netlist/" line
-        lappend body $line
-    }
-    foreach line [dict keys $edits] {
-        if {![dict exists $found $line] || [dict get $found $line] != 1} {
-            fail "$deck: the line '$line' is not there exactly once"
-        }
-    }
-    write_text $work/$name.sp [join [list [lindex $lines 0] \
-        ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)" {*}$body] \n]
-
-    set status [catch {exec ngspice -b $name.sp < /dev/null > $work/$name.log 2>@1} message]
-    set log [read_text $work/$name.log]
-    if {$status || [regexp -nocase -line {^\s*error\s*:|aborted|timestep too small|singular matrix} $log line]} {
-        fail "$deck stopped ([string trim [expr {$status ? $message : $line}]]), see $work/$name.log"
+    global root work
+    if {[catch {deck::run $name $deck $root $work $edits} log]} {
+        fail $log
     }
     return $log
 }
@@ -198,7 +166,7 @@ if {[catch {
 # sees the reference that the transistor stage had at its pins.
 proc run_model {name settings overrides} {
     global kit_verilog sources parameters root
-    write_text $name.svh [params::svh $parameters $overrides "the block runs in this folder"]
+    deck::write_text $name.svh [params::svh $parameters $overrides "the block runs in this folder"]
     set flags [list -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -DMODEL_PARAMS=\"$name.svh\" -o $name.vvp -s model_tb]
     dict for {parameter value} [dict merge [dict create RECORDS \"$name.txt\"] $settings] {
         lappend flags -Pmodel_tb.$parameter=$value

@@ -23,6 +23,11 @@ valor-stage MDAC array summing-node parasitic capacitance, amplify phase
 * feedback unit is driven through opposite outputs, whose own lines do couple
 * in use and so stay in.
 *
+* A tenth copy sits in the sampling state just after the P1E fall (P1 high,
+* P1E and P2 low) with opposite voltages on the inputs, so its summing-node
+* current is the charge that the whole side samples per volt, all four units
+* with the input wiring. Against the feedback unit it gives the stage's gain.
+*
 * The summing nodes float in PH2. A 1 GOhm resistor to VCM sets each one's
 * operating point and is 10^4 above the capacitive impedance at 1 MHz.
 
@@ -54,6 +59,8 @@ xip1e  hi   0 0 vddl vddl p1e  sky130_fd_sc_hd__inv_4
 xip2   lo   0 0 vddl vddl p2   sky130_fd_sc_hd__inv_4
 xidlo  hi   0 0 vddl vddl dlo  sky130_fd_sc_hd__inv_4
 xidmid lo   0 0 vddl vddl dmid sky130_fd_sc_hd__inv_4
+xip1s  lo   0 0 vddl vddl p1s  sky130_fd_sc_hd__inv_4
+xip2s  hi   0 0 vddl vddl p2s  sky130_fd_sc_hd__inv_4
 
 *==============================================================================
 * Copy 1: current into the summing nodes
@@ -166,13 +173,23 @@ xarr9  vin5 vin5 vcm5 vrefp vrefn xp9 xn9 outp9 outn9 p1 p1e p2
 +      dlo dlo dmid dlo dlo dmid dlo dlo dmid vdd 0 vs_mdac_array
 
 *==============================================================================
+* Copy 10: sampling state, opposite voltages on the inputs
+*==============================================================================
+vinp10 vinp10 0 0.9 ac 1
+vinn10 vinn10 0 0.9 ac 1 180
+vxp10  xp10 sum 0
+vxn10  xn10 sum 0
+xarr10 vinp10 vinn10 vcm5 vrefp vrefn xp10 xn10 vout5 vout5 p1s p1e p2s
++      dlo dlo dlo dlo dlo dlo dlo dlo dlo vdd 0 vs_mdac_array
+
+*==============================================================================
 * Run and measure
 *==============================================================================
 .control
 set num_threads=1
 save xp1 xn1 xp2 xn2 xp3 xn3 xp4 xn4
 save vxp5#branch vxn5#branch vxp6#branch vxn6#branch vxp7#branch vxn7#branch
-save vxp8#branch vxn8#branch vxp9#branch vxn9#branch
+save vxp8#branch vxn8#branch vxp9#branch vxn9#branch vxp10#branch vxn10#branch
 ac lin 1 $&fmeas $&fmeas
 
 let omega = 2*pi*$&fmeas
@@ -221,5 +238,11 @@ foreach name unit_ratio_p2_pct unit_ratio_p3_pct unit_ratio_n1_pct unit_ratio_n2
   end
 end
 echo "unit_ratio_error_pct = $&unit_ratio_error_pct"
+
+* Whole sampling capacitance of each side against its feedback unit
+let sample_ratio_p = mag(vxp10#branch)/mag(vxp9#branch)
+let sample_ratio_n = mag(vxn10#branch)/mag(vxn9#branch)
+echo "sample_ratio_p = $&sample_ratio_p"
+echo "sample_ratio_n = $&sample_ratio_n"
 .endc
 .end

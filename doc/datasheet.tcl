@@ -109,7 +109,7 @@ proc datasheet::netlist_labels {run benches} {
     set extracted {}
     foreach bench $benches {
         set name [dict get $bench name]
-        if {![dict exists $bench deck] && $name ne "model"} {
+        if {![dict exists $bench deck] && [dict exists $bench no_corners]} {
             if {[dict exists $bench cell]} {
                 dict set labels $name "[dict get $bench cell] logic"
             }
@@ -135,9 +135,10 @@ proc datasheet::netlist_labels {run benches} {
             error "bench $name: its runs differ in the blocks taken from extraction"
         }
         set cells [lindex $sets 0]
+
         # The assembled core holds the three core blocks and the routes
         # between them; a bench of one block takes that block alone.
-        set label [expr {"vs_mdac" in $cells ? "assembled core extracted" : "core blocks extracted"}]
+        set label [expr {"vs_mdac" in $cells ? "drawn blocks extracted" : "core blocks extracted"}]
         if {$name eq "model"} {
             # The model bench prints model figures and the figures of its
             # transistor block runs
@@ -145,9 +146,16 @@ proc datasheet::netlist_labels {run benches} {
                 error "bench model: its transistor runs show no assembled core"
             }
             dict set labels $name model
-            dict set labels model.agreement_mv "model and assembled core extracted"
-            dict set labels model.threshold_error_mv "assembled core extracted"
-            dict set labels model.full_swing_error_mv "assembled core extracted"
+            dict set labels model.agreement_mv "model and drawn blocks extracted"
+            dict set labels model.threshold_error_mv "drawn blocks extracted"
+            dict set labels model.full_swing_error_mv "drawn blocks extracted"
+        } elseif {$name eq "offset"} {
+            # The offset bench puts the comparator's schematic in its deck
+            # itself, so its run folders do not show it
+            if {"vs_comparator" in $cells} {
+                error "bench offset: its runs took the comparator from extraction"
+            }
+            dict set labels $name "comparator schematic"
         } elseif {[llength $cells] > 0} {
             dict set labels $name $label
         }
@@ -206,19 +214,27 @@ proc datasheet::tables_file {run record path} {
     set meanings {}
     foreach label $used {
         switch -glob -- $label {
-            "assembled core extracted" {
-                lappend meanings "\"Assembled core extracted\" means that vs_mdac, the MDAC core\
-                    drawn as one cell from vs_mdac_array, vs_ota and vs_cmfb with the routes\
-                    between them, was simulated from its layout as extracted by Magic, and the\
-                    other blocks of the bench from their schematics."
+            "drawn blocks extracted" {
+                set blocks [lmap cell $extracted {expr {$cell in {vs_mdac_array vs_ota vs_cmfb} ? [continue] : $cell}}]
+                lappend meanings "\"Drawn blocks extracted\" means that every drawn block of the\
+                    bench was simulated from its layout as extracted by Magic: vs_mdac, the MDAC\
+                    core drawn as one cell from vs_mdac_array, vs_ota and vs_cmfb with the routes\
+                    between them, and of [words [lsearch -all -inline -not $blocks vs_mdac]] those\
+                    that the bench holds. The logic blocks were simulated from their gate\
+                    netlists."
             }
             "core blocks extracted" {
                 set blocks [lmap cell $extracted {expr {$cell eq "vs_mdac" ? [continue] : $cell}}]
                 set verb [expr {[llength $blocks] > 1 ? "were" : "was"}]
                 lappend meanings "\"Core blocks extracted\" means that [words $blocks] $verb\
-                    simulated from their own layouts as extracted by Magic, without the routes\
-                    of the assembled core, and the other blocks of the bench from their\
-                    schematics."
+                    simulated from their own layouts as extracted by Magic, where the bench holds\
+                    them, without the routes of the assembled core, and the other blocks from\
+                    their schematics."
+            }
+            "comparator schematic" {
+                lappend meanings "\"Comparator schematic\" means that the comparator was\
+                    simulated from its schematic, as the specification states the offset row, and\
+                    the ladder from its extracted layout."
             }
             schematic {
                 lappend meanings "\"Schematic\" means that the bench holds no drawn block."
@@ -226,9 +242,9 @@ proc datasheet::tables_file {run record path} {
             model {
                 lappend meanings "\"Model\" means the real-number model."
             }
-            "model and assembled core extracted" {
-                lappend meanings "\"Model and assembled core extracted\" means the real-number\
-                    model compared with the whole stage on transistors, assembled core extracted."
+            "model and drawn blocks extracted" {
+                lappend meanings "\"Model and drawn blocks extracted\" means the real-number\
+                    model compared with the whole stage on transistors, drawn blocks extracted."
             }
             "* logic" {
                 lappend meanings "\"$label\" means the logic simulation or the digital flow of\

@@ -271,7 +271,8 @@ proc tables::pending_reason {pending config row} {
 #==============================================================================
 # Least, typical and greatest of a row's figures, each given as {where value}.
 # Typical is the figure whose corner, the first word of where, is tt. The
-# corners are listed with tt first.
+# figures of a mismatch run, each where ending in "sample N", have their
+# mean as typical. The corners are listed with tt first.
 proc tables::summary {entries} {
     if {[llength $entries] == 0} {
         error "no figures to summarise"
@@ -281,6 +282,8 @@ proc tables::summary {entries} {
     set typical {}
     set corners {}
     set variants {}
+    set samples 0
+    set sum 0.0
     foreach entry $entries {
         lassign $entry where value
         if {$least eq {} || $value < $least} {
@@ -290,7 +293,11 @@ proc tables::summary {entries} {
             set greatest $value
         }
         lassign [split_where $where] corner variant
-        if {$corner eq "tt"} {
+        if {[regexp {^sample \d+$} $variant]} {
+            incr samples
+            set sum [expr {$sum + $value}]
+            set variant "mismatch samples"
+        } elseif {$corner eq "tt"} {
             if {$typical ne {}} {
                 error "two typical figures, $typical and $value"
             }
@@ -302,6 +309,13 @@ proc tables::summary {entries} {
         if {$variant ni $variants} {
             lappend variants $variant
         }
+    }
+    if {$samples > 0} {
+        if {$samples != [llength $entries]} {
+            error "figures of one row from a mismatch run and from plain runs"
+        }
+        set typical [expr {$sum / $samples}]
+        set variants [list "$samples mismatch samples, typical is their mean"]
     }
     set tt [lsearch -exact $corners tt]
     if {$tt > 0} {

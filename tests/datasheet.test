@@ -99,6 +99,16 @@ test rows-sample-run {a mismatch run keeps its wording} -body {
     pick [row_named [rows_of] comparator_offset] conditions typ
 } -result {{tt, sigma of 40 samples} 6.33}
 
+test summary-samples {the figures of a mismatch run give their mean as typical} -body {
+    set summary [tables::summary {{{tt sample 1} 0.1} {{tt sample 2} 0.4} {{tt sample 3} 0.1}}]
+    list [dict get $summary min] [format %.6f [dict get $summary typ]] [dict get $summary max] \
+         [tables::conditions $summary]
+} -result {0.1 0.200000 0.4 {tt, 3 mismatch samples, typical is their mean}}
+
+test summary-samples-mixed {samples and a plain run in one row fail} -body {
+    tables::summary {{{tt sample 1} 0.1} {tt 0.4}}
+} -returnCodes error -result {figures of one row from a mismatch run and from plain runs}
+
 test rows-units {units are printed with their symbols} -body {
     pick [row_named [rows_of] noise] unit limit
 } -result [list \u00b5V "\u2264 150"]
@@ -185,7 +195,7 @@ test tables-file {the generated file says so, names its run and labels the netli
 
 test netlist-labels-assembled {a bench that holds the assembled core is labelled apart from a bench of one block} -body {
     set run [file join $work labels]
-    foreach {bench cells} {stage {vs_mdac vs_bias} loop {vs_mdac_array vs_ota} offset {}} {
+    foreach {bench cells} {stage {vs_mdac vs_comparator vs_bias} loop {vs_mdac_array vs_ota} offset {vs_ladder}} {
         file mkdir [file join $run spec $bench tt]
         set channel [open [file join $run spec $bench tt cells.spice] w]
         foreach cell $cells {
@@ -195,10 +205,21 @@ test netlist-labels-assembled {a bench that holds the assembled core is labelled
         close $channel
     }
     set benches [list [dict create name stage deck s.sp] [dict create name loop deck l.sp] \
-        [dict create name offset deck o.sp]]
+        [dict create name offset command o.tcl cell {vs_ladder vs_clocks}] \
+        [dict create name sequencer command q.tcl cell vs_seq no_corners none]]
     lassign [datasheet::netlist_labels $run $benches] labels extracted
-    list [dict get $labels stage] [dict get $labels loop] [dict exists $labels offset] $extracted
-} -result {{assembled core extracted} {core blocks extracted} 0 {vs_mdac vs_mdac_array vs_ota}}
+    list [dict get $labels stage] [dict get $labels loop] [dict get $labels offset] \
+         [dict get $labels sequencer] $extracted
+} -result {{drawn blocks extracted} {core blocks extracted} {comparator schematic} {vs_seq logic} {vs_comparator vs_ladder vs_mdac vs_mdac_array vs_ota}}
+
+test netlist-labels-offset-extracted {an offset run that took the comparator from extraction fails} -body {
+    set run [file join $work labels_offset]
+    file mkdir [file join $run spec offset tt]
+    set channel [open [file join $run spec offset tt cells.spice] w]
+    puts $channel "* vs_comparator, extracted by Magic\n.subckt vs_comparator A B\n.ends"
+    close $channel
+    datasheet::netlist_labels $run [list [dict create name offset command o.tcl cell vs_clocks]]
+} -returnCodes error -result {bench offset: its runs took the comparator from extraction}
 
 proc git_project {name} {
     set project [file join $::work $name]

@@ -252,6 +252,33 @@ extracted). It stays within the 20 mV that the redundancy leaves after the
 offsets and the fixed threshold errors, and the comparators' track switches
 were not changed.
 
+3.8 Track order of the drawn comparator
+---------------------------------------
+
+The first drawn comparator put its StrongARM nets on neighbouring tracks of
+one channel, and its trip point against its taps read -3.8 mV at tt without
+mismatch, and +2.2 mV after a first reordering, against -0.09 mV on the
+schematic. Each of op, on, dp and dn coupled more to one neighbour of the
+other side than to its twin's. Each pair now lies between VSS shields and
+every column of one net runs on to its twin's track height, so the two
+sides see the same neighbours. The drawn comparator reads -0.09, +0.51 and
++0.26 mV at tt, ss_cold and ff_hot (offset bench, comparator extracted).
+
+3.9 Offset sigma of the drawn comparator
+----------------------------------------
+
+Over the same 40 seeds the drawn comparator's offset sigma is 8.1 mV against
+6.3 mV on the schematic, and over a second set of 40 seeds 7.7 against
+6.9 mV (offset bench at tt, the ladder and phase blocks on their schematics).
+Both are inside the 12 mV of the specification. The extraction gives every
+drawn finger of the input pair and the kickback dummies as a transistor of
+its own, each with its own mismatch draw, while the schematic gives each
+device as one transistor of two fingers, so the draws of one seed fall on
+other devices. Whether the kit's models also give two separate fingers more
+mismatch than one transistor of the same area was not isolated. The
+specification's row stays on the schematic, and the drawn comparator is held
+to the same limit in its own configuration.
+
 4. Simulation
 =============
 
@@ -530,6 +557,32 @@ its lines had changed, and the first CI run of the new array stopped at the
 fault check. The patch was made again from the present netlist and layout
 script, with the same two changes.
 
+6.11 Wire estimates that LVS refuses
+------------------------------------
+
+The comparator, ladder and bias netlists carried estimated wire loads as
+ideal capacitors, and LVS refuses a schematic with ideal elements. The
+estimates are taken out of each block once it is drawn, as they were from
+the core blocks, because every bench of the stage configuration now
+simulates its extraction. Where another configuration takes one of these
+blocks as a plain netlist (the bias generator in the MDAC core's benches,
+the ladder in the comparator's), it is simulated without wire loads.
+
+6.12 Ladder switch fingers and simulation time
+----------------------------------------------
+
+The first drawn ladder had its cut switches as 40 and 80 fingers of 5 and
+10 µm, and Magic extracts every finger as a transistor of its own. With the
+sub-ADC and bias extracted the stage held about 1190 transistors against
+1010 before, and a short stage run of 11 periods took 135 s against 108 s,
+in the same number of time points and iterations, because device evaluation
+takes three quarters of the time. Merging the switch fingers alone took 6 %
+off. The switches only change state at power-down, so they are now drawn as
+10 and 20 fingers of 20 and 40 µm, turned along the string. The ladder
+holds 48 transistors instead of 138, and its worst tap pair moved 0.12 to
+0.15 mV closer to its place, because the drains reach the end units over
+shorter, wider metal.
+
 7. Model
 ========
 
@@ -606,3 +659,70 @@ between them. With the time constants of the first input switches at
 ss_cold, a scratch run of the model on the sampling bench's 16 samples gave
 0.45 mV where the transistors gave 0.59 mV of slope error, so the model
 holds about three quarters of it.
+
+8. Linearity over capacitor mismatch
+====================================
+
+8.1 Two mismatch figures in the kit
+-----------------------------------
+
+The linearity bench runs the array bench over 40 mismatch samples at tt and
+turns each sample's ratios into the DNL and INL of a 10-bit converter with an
+ideal back end. Each DAC unit's weight against the feedback unit, averaged
+over the two sides, varied with a sigma of 0.040 to 0.043 %, and the worst
+DNL of a sample was 0.13 LSB (signoff run named in the README). The models
+that signoff loads give a MIM unit a random area error of 0.47 % µm over the
+square root of its area (0.039 % for the 12.1 µm unit), so the figures agree
+with those models. The kit's other model set, the one of its ngspice
+library, gives 2.8 % µm for the same device (0.23 % for the unit), six times
+more, and the plan's noise and matching budgets took that figure. The
+linearity bench cannot tell which is true of the silicon. Its figures are
+those of the models that signoff loads, and the numbers below are worked
+for both.
+
+8.2 What a quarter LSB takes
+----------------------------
+
+At 10 bits one LSB is VREF/512, and the back end's LSB at the residue is
+VREF/128. The DNL at the transition into code D = ±k is 128 times the error
+of unit k's weight, because that unit's charge moves every code above the
+transition. The weight is the mean of the two sides' ratios, each the ratio
+of two units, so its sigma equals that of one unit, and the DNL at a
+transition has a sigma of 128 times the unit's. A gain error of Cs against
+Cf scales the whole transfer and gives no DNL (linearity measurement tests).
+
+With 0.47 % µm the 300 fF unit gives 0.050 LSB a transition, a fifth of a
+quarter LSB, and a unit of 3 µm would still meet a quarter LSB, where kT/C
+sets the size instead. With 2.8 % µm it gives 0.30 LSB a transition. A
+unit whose weight is 0.78 % low leaves a missing code at both of its
+transitions, which is 3.4 sigma, so about one part in 900 would miss codes
+(three units, one-sided). A quarter LSB needs a unit sigma of 0.195 %, so a
+unit of 14.4 µm a side, about 420 fF, 1.4 times the present unit. Its costs
+are estimates from the present design, not simulated:
+
+- Area: the capacitor field of 24 units at an 18 µm pitch grows from 108 × 72
+  µm to about 122 × 81 µm. The input, top-plate and DAC switches and their
+  drivers must be 1.4 times wider to keep the tracking time constant and the
+  DAC settling, and they set the array's width of 326 µm, which would grow
+  to about 450 µm, about a third more area for the array.
+- Noise: sampled kT/C at ff_hot falls from 102 to 85 µV with the same
+  summing-node parasitic, and the noise estimate from 124 to about 111 µV
+  with the OTA's share unchanged.
+- OTA power: none more. The feedback factor rises from 0.19 to about 0.23,
+  because the summing-node parasitic stays, and the load grows by about
+  5 %, so the amplify phase settles about 12 % faster at the same current.
+  The switch drivers take about 0.04 mW more.
+
+The other way is a forced-code calibration by the back end: a mode in which
+the inputs are held at VCM and the DAC controls come from a register, so
+the back end measures the step of each unit, and the digital correction
+uses those weights. It costs no analog area, noise or power, and it removes
+the gain error as well, but it needs a calibration input to the decode (a
+code register and a multiplexer in front of vs_decode), about 400
+conversions at power-up (six steps, 64 conversions each, 160 µs at
+2.5 MS/s), and a back end that resolves each step to a twentieth of its
+LSB, which an 8-bit back end alone can do only with dither. Neither is made
+here, and no unit size is changed. With the figure of the models that
+signoff loads the present unit meets a quarter LSB five times over, so the
+choice between larger units and a calibration mode waits for the kit's
+matching to be settled on silicon or by the foundry's data.

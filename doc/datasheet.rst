@@ -25,8 +25,9 @@ takes back the half of the channel charge that the switch released.
 
 The stage contains the blocks below, one hand-written subcircuit each. The
 multiplying DAC core, vs_mdac, is drawn as one cell from vs_mdac_array,
-vs_ota and vs_cmfb and the routes between them, and the wake-up sequencer is
-SystemVerilog synthesised to sky130_fd_sc_hd.
+vs_ota and vs_cmfb and the routes between them. The comparator, used six
+times, the ladder and the bias generator are drawn as cells of their own,
+and the wake-up sequencer is SystemVerilog synthesised to sky130_fd_sc_hd.
 
 ::
 
@@ -42,7 +43,7 @@ SystemVerilog synthesised to sky130_fd_sc_hd.
    VINN  ----+-|-|--|--------------------------+ |   +---------+
              | | |  v                          | |        | NREF NB NC PB PC
              | | | +-----------------------+   v v        v
-             | +-|>| vs_subadc             |   +----------------------------+
+             | +-|>| vs_subadc     (drawn) |   +----------------------------+
              +---|>|  vs_ladder (VREFP,    |   | vs_mdac          (drawn)   |
                  | |   VREFN, 4 kohm)      |   |  vs_mdac_array 2 x 4 units |---> RESP
                  | |  6 x vs_comparator    |   |  vs_ota  folded cascode    |---> RESN
@@ -218,18 +219,19 @@ amplify phase starts from zero differential output.
 
 The tables of this section are written by `make datasheet` from the last
 signoff run, and the netlist column of each row says whether its figure
-comes from the model, the schematic or the extracted core.
+comes from the model, the schematic or the extracted blocks.
 
 .. include:: datasheet_tables.rst
 
 The benches also print figures that the tables above do not hold, and
 those are given at each corner in sections 4.1, 4.2 and 5. They are from
-the signoff run of commit 6bce01a. The stage, wake, noise and pedestal
-benches simulate the assembled core vs_mdac from its extracted layout
-(capacitance only), the loop bench simulates vs_mdac_array, vs_ota and
-vs_cmfb from their own extracted layouts, because it opens the loop between
-them, and the other blocks of each bench are simulated from their schematics
-with junction areas and estimated wire loads.
+the signoff run of commit 5971a68. The stage, wake, noise and pedestal
+benches simulate the assembled core vs_mdac and the comparators, ladder and
+bias generator that they hold from their extracted layouts (capacitance
+only), the loop bench simulates vs_mdac_array, vs_ota, vs_cmfb and vs_bias
+from their own extracted layouts, because it opens the loop between the
+array and the OTA, and the logic blocks are simulated from their gate
+netlists with estimated wire loads.
 
 4.1 Conversion
 --------------
@@ -252,17 +254,17 @@ prints the figures below.
      - ss_cold
      - ff_hot
    * - Differential output when PH2 rises (mV)
-     - 93
+     - 92
      - 113
      - 70
    * - Output common mode against VCM, end of PH2 (mV)
-     - 4.7
-     - 6.3
-     - 2.8
+     - 4.6
+     - 6.0
+     - 2.7
    * - Active power, VDD and references (mW)
-     - 0.767
-     - 0.707
-     - 0.848
+     - 0.774
+     - 0.711
+     - 0.854
 
 4.2 Amplifier
 -------------
@@ -320,11 +322,38 @@ section 4.
 ---------------
 
 The sub-ADC run of the model bench finds each of the six thresholds by
-bisection to 1.5 mV in the stage timing, with the MDAC as the input load. The offset bench finds
-the trip point of the +375 mV comparator against its own taps, and its
-mismatch run takes 40 samples of the same comparator at tt. The
-subadc_dynamic bench runs at ss_cold alone, where 0.0038 mV of the previous
-sample is left on the comparator gates.
+bisection to 1.5 mV in the stage timing, with the MDAC as the input load.
+The offset bench finds the trip point of the +375 mV comparator against its
+own taps, and its mismatch run takes 40 samples of the same comparator at
+tt. The specification states that run on the schematic, so the stage's
+offset bench takes the comparator's schematic with the ladder extracted
+(7.5 mV). The drawn comparator runs the same bench with the same seeds in
+its own configuration and reads 8.1 mV, inside the same 12 mV, and its trip
+point without mismatch lies within -0.08 to +0.49 mV of its taps over the
+corners. The subadc_dynamic bench runs at ss_cold alone, where 0.0004 mV of
+the previous sample is left on the comparator gates.
+
+4.4 Linearity over capacitor mismatch
+-------------------------------------
+
+The linearity bench runs the array bench over 40 mismatch samples at tt and
+prints, for each sample, the ratio of every DAC unit and of each side's whole
+sampling capacitance to the feedback unit. meas/linearity.tcl turns each
+sample's ratios into the stage's DAC weights and gain, converts a ramp of 256
+points a code over the full scale through ideal comparators and an ideal
+8-bit back end, and reads the DNL from the code density and the INL as its
+sum, both at 10 bits. Their rows, marked stretch in section 4, gate nothing.
+In the signoff run named in section 4 the worst DNL of a sample ranged from
+0.008 to 0.129 LSB (mean 0.067, sigma 0.030), the worst INL from 0.011 to
+0.143 LSB (sigma 0.030), and no sample missed a code. Each DAC unit's
+weight varied with a sigma of 0.040 to 0.043 % and the gain within
+-0.05 to +0.09 %.
+
+These figures hold for the MIM mismatch of the models that signoff loads,
+0.47 % µm. The kit's ngspice library gives 2.8 % µm for the same device, for
+which the DNL at each code transition would have a sigma of about 0.30 LSB
+and about one part in 900 would miss codes, by calculation (design notes,
+section 8).
 
 5. Power-down and wake-up timing
 ================================
@@ -366,9 +395,9 @@ so these figures are pessimistic (design notes, section 4.1).
 .. figure:: wake_up.png
 
    Wake-up at tt: PD, READY and the differential residue (input 0.2 V).
-   Wake bench of the signoff run named in section 4, with the assembled core
-   vs_mdac simulated from its extracted layout and the other blocks from
-   their schematics.
+   Wake bench of the signoff run named in section 4, with the drawn blocks
+   simulated from their extracted layouts and the logic blocks from their
+   gate netlists.
 
 6. Real-number model
 ====================
@@ -407,8 +436,8 @@ The model is set by the ``parameter real`` values below, together with the
 integer SEED of its noise. The values in the source are round defaults for
 a quick start. The model bench (model/model_bench.tcl, `make model`) takes
 the values of a corner from block simulations of that corner, through the
-netlists that signoff gives it (the assembled core extracted, or one
-drawn block where the run holds it alone, and the rest schematic), and writes them as an include file that bench/model_tb.sv reads
+netlists that signoff gives it (the drawn blocks extracted, with the
+assembled core, or one core block where the run holds it alone), and writes them as an include file that bench/model_tb.sv reads
 through the MODEL_PARAMS macro.
 
 .. list-table::
@@ -500,8 +529,8 @@ same tone near Nyquist with every threshold moved by +54 mV and then by
 printed as sndr_nyquist_db.
 
 In the CI run named in section 4 the model agrees with the transistors within
-0.084 mV at tt, 0.051 mV at ss_cold and 0.143 mV at ff_hot, against a limit
-of 0.3 mV. With the noise of the noise bench added to each sample (107 to
+0.097 mV at tt, 0.039 mV at ss_cold and 0.148 mV at ff_hot, against a limit
+of 0.3 mV. With the noise of the noise bench added to each sample (94 to
 124 µV), its SNDR with an ideal back end is 61.2 to 61.5 dB, and 61.5 to
 61.6 dB for the tone near Nyquist. With every threshold moved by 54 mV
 either way, the residue on the 1.25 MHz sine peaks at 93.3 % of VREF at
@@ -513,7 +542,7 @@ error grows with the output swing somewhat faster than the loop's gain at
 
 .. figure:: residue_transfer.png
 
-   Residue transfer at tt: transistor stage on 16 levels (assembled core extracted)
+   Residue transfer at tt: transistor stage on 16 levels (drawn blocks extracted)
    and the model on a 241-level ramp, model bench of the CI run named in
    section 4.
 
@@ -532,11 +561,14 @@ beside it. XP and XN run from the
 array to the OTA inputs as a mirrored pair with VSS shields on metal3 and
 metal4, OUTP and OUTN run on neighbouring tracks and cross both summing
 routes under a VSS plate, and no phase or DAC line runs beside a summing
-route. Each block is drawn by a Magic Tcl script of its own from the kit's
-device generators (layout/). The core and each block have their own
-sign-off configuration with DRC in the kit's KLayout deck and in Magic's full
-rules, LVS against the netlist, and one row on the cell alone. The cells and
-the figures of the signoff run named in section 4 are given below.
+route. The comparator, the ladder and the bias generator are cells of their
+own, which the stage's top level will place beside the core. Each block is
+drawn by a Magic Tcl script of its own from the kit's device generators
+(layout/). The core and each block have their own sign-off configuration
+with DRC in the kit's KLayout deck and in Magic's full rules, LVS against
+the netlist, and one row on the cell alone (two for the comparator). The
+cells and the figures of the signoff run named in section 4 are given
+below.
 
 .. list-table::
    :header-rows: 1
@@ -550,7 +582,7 @@ the figures of the signoff run named in section 4 are given below.
      - 326 × 346
      - The three blocks below with the routes between them; the summing
        routes add 13.6 fF to each side and nothing from a control line
-     - Difference of the summing-node steps 0.024 mV at ss_cold (≤ 0.10 mV)
+     - Difference of the summing-node steps 0.025 mV at ss_cold (≤ 0.10 mV)
    * - vs_mdac_array
      - 326 × 203
      - Eight 300 fF units in common centroid (P1 N2 N3 P4 over N4 P3 P2
@@ -568,6 +600,26 @@ the figures of the signoff run named in section 4 are given below.
      - 80 × 47
      - CCP CRP CRN CCN in one row, mirrored about the centre line
      - Mismatch of the two CC 0.018 % at ff_hot (≤ 0.5 %)
+   * - vs_comparator
+     - 27 × 57
+     - Input pair and kickback dummies as a common-centroid quad of single
+       fingers, latch, reset devices and sampling capacitors mirrored about
+       the axis, gate nodes routed alike away from STRB and the outputs, the
+       SR latch in kit cells in a row at the bottom
+     - Trip point against its taps +0.49 mV at ss_cold (±10 mV); offset
+       sigma 8.1 mV over 40 samples at tt (≤ 12 mV)
+   * - vs_ladder
+     - 190 × 18
+     - Sixteen identical units in a row with a dummy at each end, every tap
+       through the same contact and track, the cut switches at both ends in
+       fingers along the string
+     - Tap pair of each comparator 1.47 mV from its place at ff_hot (≤ 3 mV)
+   * - vs_bias
+     - 65 × 32
+     - Every mirror built from its reference unit in common-centroid or
+       interdigitated groups with end dummies, n devices below and p devices
+       above a channel
+     - Copied PB and NB units 8.3 % under 5 and 10 µA at ss_cold (≤ 10 %)
 
 The ports of vs_mdac whose nets are joined in its channel (VCM, OUTP, OUTN,
 VDD, VSS, P1 and P2) are labelled on their channel tracks. The other ports,
@@ -576,6 +628,18 @@ the bias lines, are labelled on the pins of the block that uses them, inside
 the cell, and are reached from above at the stage's top level. The VDD track of the channel is
 about 200 µm of 1.6 µm metal2, roughly 16 Ω, which the capacitance-only
 extraction leaves out, so the top level straps the supplies.
+
+Every port of the comparator, the ladder and the bias generator lies on its
+cell's edge, and each script stops with an error when one does not. The
+comparator's shared lines (INP, INN, VCM, P1E, P1EB, TRK, TRKB, TAP, TAPB,
+STRB, VDD and VSS) cross the cell from edge to edge at fixed heights, so six
+copies abut into a row, with TAPP and TAPN on the top edge and OUT on the
+bottom edge. The ladder has T3 to T13 on its bottom edge in that order, above
+the comparators, VREFN and VREFP on its left and right edges and PDS on its
+top edge. The bias generator has NREF, NB, NC, PB and PC on its east edge,
+which faces the core, and IBIAS and PD on its west edge. Nothing may be
+routed over or beside the comparator's gate nodes, which run in the middle
+of the cell between its two sampling capacitors.
 
 The pictures below are drawn by layout/plot_layout.py from the GDS that
 `make layout` writes, and `make datasheet` redraws them.
@@ -595,3 +659,15 @@ The pictures below are drawn by layout/plot_layout.py from the GDS that
 .. figure:: vs_cmfb_layout.png
 
    vs_cmfb as drawn.
+
+.. figure:: vs_comparator_layout.png
+
+   vs_comparator as drawn.
+
+.. figure:: vs_ladder_layout.png
+
+   vs_ladder as drawn.
+
+.. figure:: vs_bias_layout.png
+
+   vs_bias as drawn.

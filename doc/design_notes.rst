@@ -261,8 +261,9 @@ mismatch, and +2.2 mV after a first reordering, against -0.09 mV on the
 schematic. Each of op, on, dp and dn coupled more to one neighbour of the
 other side than to its twin's. Each pair now lies between VSS shields and
 every column of one net runs on to its twin's track height, so the two
-sides see the same neighbours. The drawn comparator reads -0.09, +0.51 and
-+0.26 mV at tt, ss_cold and ff_hot (offset bench, comparator extracted).
+sides see the same neighbours. The drawn comparator reads -0.08, +0.49 and
++0.30 mV at tt, ss_cold and ff_hot (offset bench, comparator extracted, CI
+run named in the README).
 
 3.9 Offset sigma of the drawn comparator
 ----------------------------------------
@@ -277,7 +278,11 @@ device as one transistor of two fingers, so the draws of one seed fall on
 other devices. Whether the kit's models also give two separate fingers more
 mismatch than one transistor of the same area was not isolated. The
 specification's row stays on the schematic, and the drawn comparator is held
-to the same limit in its own configuration.
+to the same limit in its own configuration. In the stage's offset bench the
+ladder is now extracted, and the schematic comparator reads 7.5 mV over the
+same seeds, against 6.3 mV with the ladder's schematic. The extracted ladder
+holds other transistors with draws of their own, which is the likely cause,
+not checked further.
 
 4. Simulation
 =============
@@ -518,8 +523,8 @@ follows where the metal4-to-metal5 vias sit, and dummy tabs did not remove
 it.
 
 The forced-code DAC errors at tt are now 0.025, 0.008 and 0.017 mV at the
-input for D = 1, 2 and 3, and 0.051, 0.031 and 0.040 mV for D = -1, -2 and
--3 (model bench, forced-code run, assembled core extracted, CI run named in
+input for D = 1, 2 and 3, and 0.051, 0.031 and 0.039 mV for D = -1, -2 and
+-3 (model bench, forced-code run, drawn blocks extracted, CI run named in
 the README).
 
 The first unit ratios were taken at 1 MHz, where a DAC switch of a few kΩ

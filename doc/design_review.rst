@@ -10,9 +10,10 @@ valor-stage design review
 1. Plan review
 ==============
 
-Figures are from the signoff run named in the README's results, with
-vs_mdac_array, vs_ota and vs_cmfb extracted and the other blocks on the
-schematic, unless a row says otherwise.
+Figures are from the signoff run named in the README's results, with every
+drawn block extracted (the MDAC core, the comparators, the ladder and the
+bias generator) and the logic blocks on their gate netlists, unless a row
+says otherwise.
 
 The stage architecture ("valor-stage architecture", all sections) was
 reviewed against the stage requirements before any circuit work. Each finding
@@ -85,7 +86,8 @@ means that no run covers the finding so far.
      - Two-input StrongARM after the switched-capacitor input, input pair
        W·L of at least 1 µm².
      - offset bench, 40 mismatch samples of the +375 mV comparator: sigma
-       6.3 mV at tt (schematic)
+       7.5 mV at tt (comparator schematic, ladder extracted), and 8.1 mV
+       for the drawn comparator over the same seeds in its own configuration
    * - DR8
      - low
      - The MDAC tracks with τ up to 5 ns while the comparators saw the pins
@@ -93,7 +95,7 @@ means that no run covers the finding so far.
      - Comparators sample at the P1E fall like the MDAC; LVT transmission
        gates and an LVT top-plate switch give τ of 0.74 to 0.79 ns at
        ss_cold (tracking deck of the model bench).
-     - subadc_dynamic bench on transistors at ss_cold (FC3): 3.8 mV between
+     - subadc_dynamic bench on transistors at ss_cold (FC3): 4.1 mV between
        the sampled inputs of the sub-ADC and the MDAC. DR8 on the model
        (project row dr8_model, every corner): a full-scale sine near
        1.25 MHz with every threshold moved by +54 mV and by -54 mV keeps the
@@ -112,10 +114,11 @@ means that no run covers the finding so far.
        while one run stays under about 12 CPU-minutes.
      - Stage run held under 8 CPU-minutes with 32 levels; circuit faults
        aimed at short benches.
-     - README: one stage run at tt took 7.3 CPU-minutes alone on commit
-       c0af58d, within its budget of 8 (three earlier attempts are
-       recorded); the model bench compares on 16 levels; CI of commit
-       6bce01a took 1578 s of wall time and 139.6 CPU-minutes
+     - README: with the sub-ADC and bias extracted one stage run at tt
+       takes 8.6 CPU-minutes alone, over its budget of 8 after three more
+       recorded attempts, and stands in signoff/pending; the model bench
+       compares on 16 levels; CI of commit 5971a68 took 1550 s of wall time
+       and 139.4 CPU-minutes
 
 2. Second review
 ================
@@ -166,8 +169,8 @@ on the design as built.
 The first cut on transistors was reviewed against its own netlists and
 stage records. Each finding below is a failing case on that cut, with the
 fix now in the design and the run that covers it. Figures are from the
-signoff run named in the README's results, with vs_mdac_array, vs_ota and
-vs_cmfb extracted and the rest on the schematic.
+signoff run named in the README's results, with every drawn block
+extracted and the logic blocks on their gate netlists.
 
 .. list-table::
    :header-rows: 1
@@ -200,7 +203,7 @@ vs_cmfb extracted and the rest on the schematic.
        reset.
      - subadc_dynamic bench at ss_cold, samples alternating between +0.55
        and -0.55 V: project row alternating_codes (no code error), and the
-       gate memory printed (0.0038 mV)
+       gate memory printed (0.0004 mV)
    * - FC3
      - high
      - Standard-Vt track and tap gates of about 300 kΩ at ss_cold lag a
@@ -209,7 +212,7 @@ vs_cmfb extracted and the rest on the schematic.
      - subadc_dynamic bench at ss_cold, project row tracking_lag: the
        difference between the sampled input of the middle comparator and of
        the MDAC at the zero crossings of a full-scale 1.25 MHz sine, at most
-       20 mV (3.8 mV), each sampler read at its own gate edge
+       20 mV (4.1 mV), each sampler read at its own gate edge
    * - FC4
      - medium
      - The ladder's top cut switch drops 10.4 mV at ss_cold, so the ±375 mV
@@ -250,7 +253,7 @@ vs_cmfb extracted and the rest on the schematic.
      - Mirrors built from copies of their reference unit, which the width
        dependence of the models had put 15 % off.
      - loop bench vocm_v and stage bench output_cm_mv at every corner:
-       904 to 906 mV in the loop bench, and 4.7, 6.3 and 2.8 mV from VCM at the end of PH2 in the stage bench at tt, ss_cold and ff_hot
+       904 to 906 mV in the loop bench, and 4.6, 6.0 and 2.7 mV from VCM at the end of PH2 in the stage bench at tt, ss_cold and ff_hot
 
 4. Crossings
 ============
@@ -399,6 +402,34 @@ schematic. The loop gain at ±0.6 V output is held at both crossings in CI
      - 3.59, 0.10
      - 3.59, 0.07
 
+The comparator, the ladder and the bias generator were drawn after that, and
+the shortest bench of each was run once at both crossings on the circuits of
+commit 5971a68, outside CI, with `signoff sim` of its own configuration, the
+block extracted and the blocks around it on their schematics. Every row holds
+there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 20 20
+
+   * - Figure
+     - Target
+     - ss, 85 °C, 1.71 V
+     - ff, -20 °C, 1.71 V
+   * - +375 mV trip point against its taps, no mismatch (mV, offset)
+     - ±10
+     - -0.08
+     - -0.53
+   * - Tap pair of each comparator against its place at the ladder's pins
+       (mV, ladder_taps)
+     - ≤ 3
+     - 1.64
+     - 1.30
+   * - Copied PB and NB units against 5 and 10 µA (%, bias_mirror)
+     - ≤ 10
+     - 6.79
+     - 6.17
+
 5. Review of the drawn core
 ===========================
 
@@ -407,7 +438,8 @@ its netlists, benches, layout scripts and extracted array. Each finding
 below is a failing case on that design, with the fix now in it and the run
 that covers it. Figures are from the CI run named in the README's results,
 with the assembled core vs_mdac extracted in every bench that holds the
-whole MDAC, unless a row says otherwise.
+whole MDAC, and the comparators, ladder and bias generator extracted where
+a bench holds them, unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -444,7 +476,7 @@ whole MDAC, unless a row says otherwise.
      - Rows on the difference, at most 0.10 mV (the plan's charge-injection
        share), in the stage configuration and on the assembled core alone.
      - pedestal bench, rows pedestal_diff at every corner:
-       0.0006, 0.024 and 0.013 mV at tt, ss_cold and ff_hot
+       0.003, 0.024 and 0.013 mV at tt, ss_cold and ff_hot
    * - RV3
      - medium
      - The OTA gain rows at ±0.6 V output assumed a feedback factor of

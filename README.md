@@ -117,7 +117,7 @@ The project needs these tools on the PATH, as the machine image provides them: `
 
 The stage and wake benches run at reltol 1e-3 with trtol 1 and steps of up to 10 ns. In a one-time comparison at tt, on the schematic before the core was drawn, this gave the same 33 codes as reltol 1e-4 with 0.5 ns steps, and residue errors within 0.018 mV of it. The wake bench, compared once at tt with the core extracted, gave the same wake-up time, but its power-down current reads about 0.1 µA high at these settings (0.128 against 0.020 µA), so the power-down figures in the table are pessimistic (design notes, 4.1).
 
-In the `.ci/run` on a clean clone of commit 5971a68 (8 cores) the whole run took 1550 s of wall time and 139.4 CPU-minutes (user and system of every child, as `.ci/run` prints them), against an aim of 30 minutes and a budget of 150 CPU-minutes, so a machine with 2 cores needs at least 70 of its 120 minutes. From the times of the run folders (8 runs side by side), the six stage runs took about 54 minutes, the three model bench runs about 31, the three wake runs 11, the 43 offset runs 8, the three sampling runs 7, the 40 linearity runs 4, and the planted faults of the stage about 9, most of it the three sampling runs of the input-switch fault.
+In the `.ci/run` on a clean clone of commit 5971a68 (8 cores) the whole run took 1550 s of wall time and 139.4 CPU-minutes (user and system of every child, as `.ci/run` prints them), against an aim of 30 minutes and a budget of 150 CPU-minutes, so a machine with 2 cores needs at least 70 of its 120 minutes. From the times of the run folders (8 runs side by side), the six stage runs took about 52 minutes, the three model bench runs about 30, the three wake runs 10, the three sampling runs 8, the 43 offset runs 6, the 40 linearity runs 5, and the planted faults of the stage about 10, most of it the three sampling runs of the input-switch fault.
 
 One stage run at tt, run alone with `signoff sim` at 2.5 MS/s on the circuits of commit 5971a68, took 8.6 CPU-minutes against a budget of 8, where the same run with the comparators, ladder and bias on their schematics took 6.5 CPU-minutes. The extracted comparators take most of the difference, and three recorded attempts (Stage run CPU time, attempts 4 to 6, in doc/attempts) did not bring it under the budget, so it stands in signoff/pending with 8.6 CPU-minutes as its best figure.
 

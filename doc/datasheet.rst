@@ -632,9 +632,10 @@ extraction leaves out, so the top level straps the supplies.
 Every port of the comparator, the ladder and the bias generator lies on its
 cell's edge, and each script stops with an error when one does not. The
 comparator's shared lines (INP, INN, VCM, P1E, P1EB, TRK, TRKB, TAP, TAPB,
-STRB, VDD and VSS) cross the cell from edge to edge at fixed heights, so six
+STRB, VDD and VSS) cross the cell from edge to edge at fixed heights, so
 copies abut into a row, with TAPP and TAPN on the top edge and OUT on the
-bottom edge. The ladder has T3 to T13 on its bottom edge in that order, above
+bottom edge. Three copies side by side were checked clean in both DRC decks
+once, outside CI; an abutted row has not been through LVS. The ladder has T3 to T13 on its bottom edge in that order, above
 the comparators, VREFN and VREFP on its left and right edges and PDS on its
 top edge. The bias generator has NREF, NB, NC, PB and PC on its east edge,
 which faces the core, and IBIAS and PD on its west edge. Nothing may be

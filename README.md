@@ -109,7 +109,7 @@ The assembled core and each drawn block have a configuration of kind analog of t
 | vs_ladder | 190 × 18 µm | Tap pair of each comparator against its place at the ladder's pins, DC, ≤ 3 mV | 1.47 mV (ff_hot) | clean, match |
 | vs_bias | 65 × 32 µm | Copied PB and NB units against 5 and 10 µA at the OTA's drain voltages ≤ 10 % | 8.3 % (ss_cold) | clean, match |
 
-In the assembled core the summing routes add 13.6 fF to XP and to XN and no coupling from a phase or DAC line to either, by the capacitance of the assembled extraction against the three blocks' own. Inside the array, P1E couples 0.057 fF to XP and nothing to XN. The comparator's input pair and kickback dummies are a common-centroid quad of single fingers, its latch and reset devices and its two sampling capacitors are mirror images about the cell's axis, and its gate nodes gp and gn read 12.2 and 12.3 fF of wiring with 0.28 fF each to STRB. Six comparators abut into a row with every shared line joined. The ladder's sixteen units are identical, with a dummy at each end, and every tap leaves through the same contact and track. The bias generator builds every mirror from its reference unit, in common-centroid or interdigitated groups with end dummies. The drawn comparator's offset sigma is higher than the schematic's over the same seeds (design notes, 3.9), and the bias copies read low at the OTA's low drain voltages, by channel-length modulation that the schematic shows too. The planted layout fault of the CMFB, one CC drawn 21.2 µm long, was caught by LVS.
+In the assembled core the summing routes add 13.6 fF to XP and to XN and no coupling from a phase or DAC line to either, by the capacitance of the assembled extraction against the three blocks' own. Inside the array, P1E couples 0.057 fF to XP and nothing to XN. The comparator's input pair and kickback dummies are a common-centroid quad of single fingers, its latch and reset devices and its two sampling capacitors are mirror images about the cell's axis, and its gate nodes gp and gn read 12.2 and 12.3 fF of wiring with 0.28 fF each to STRB. Its shared lines run from edge to edge at fixed heights so that copies abut into a row; three copies side by side were checked clean in both DRC decks once, outside CI, and no LVS of an abutted row has been run. The ladder's sixteen units are identical, with a dummy at each end, and every tap leaves through the same contact and track. The bias generator builds every mirror from its reference unit, in common-centroid or interdigitated groups with end dummies. The drawn comparator's offset sigma is higher than the schematic's over the same seeds (design notes, 3.9), and the bias copies read low at the OTA's low drain voltages, by channel-length modulation that the schematic shows too. The planted layout fault of the CMFB, one CC drawn 21.2 µm long, was caught by LVS.
 
 The project needs these tools on the PATH, as the machine image provides them: `signoff` (the project's sign-off, whose last line SIGNOFF PASS is the only sign-off), ngspice 45, Magic, netgen, KLayout, Yosys with read_slang, OpenROAD with the OpenROAD flow scripts in `$FLOW_HOME`, Icarus Verilog, tclsh 8.6 with tcllib, and ImageMagick's `convert` with the DejaVu fonts for the datasheet's plots. The SKY130A kit must be in `$PDK_ROOT`, and `$PYTHON_EXE` must have the klayout module for the layout pictures. `.ci/run` installs make, tcl, tcllib, rsync, ImageMagick and the DejaVu fonts from the distribution, checks for the rest, prints `signoff/pending`, calls `make test` and then `make datasheet`.
 

@@ -63,6 +63,75 @@ test ready-time {READY eight periods after release} -body {
 } -result 1
 
 #==============================================================================
+# Known answer through the wake bench's record path
+#==============================================================================
+# tests/cases/wake_spikes.sp holds sources of known average in the wake
+# bench's nodes, with charge pulses of 0.2 ns between the points of the
+# record's 0.5 ns grid. The bench's own .options line and .control block are
+# appended, ngspice runs the deck in a folder of its own, and the bench's
+# measurement reads that folder as signoff's post command does.
+proc bench_record_lines {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set lines {}
+    set inside 0
+    foreach line [split $text \n] {
+        set word [string tolower [lindex [split [string trim $line]] 0]]
+        if {$word eq ".control"} {
+            set inside 1
+        }
+        if {$inside || $word eq ".options"} {
+            lappend lines $line
+        }
+        if {$word eq ".endc"} {
+            set inside 0
+        }
+    }
+    if {[lsearch -exact [lmap line $lines {string trim $line}] .endc] < 0} {
+        error "$path has no .control block"
+    }
+    return $lines
+}
+
+proc spikes_run {} {
+    set folder [file join $::work spikes]
+    file delete -force $folder
+    file mkdir $folder
+    set channel [open [file join $::root tests cases wake_spikes.sp] r]
+    set deck [read $channel]
+    close $channel
+    append deck \n [join [bench_record_lines [file join $::root bench wake.sp]] \n] \n .end \n
+    set channel [open [file join $folder wake_spikes.sp] w]
+    puts -nonewline $channel $deck
+    close $channel
+    set here [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b wake_spikes.sp >& ngspice.log} message]
+    cd $here
+    if {$status} {
+        error "ngspice failed on the known-answer deck: $message"
+    }
+    set figures [dict create]
+    set output [exec env SIGNOFF_DIR=$folder tclsh [file join $::root meas wake.tcl] 0.6]
+    foreach {- name value} [regexp -all -inline -line {^(\w+) = (\S+)$} $output] {
+        dict set figures $name $value
+    }
+    return $figures
+}
+
+set spikes [spikes_run]
+
+test pd-current-spikes {charge pulses between the record's grid points count at their known 0.56 uA, within 2 %} -body {
+    set current [dict get $spikes pd_current_ua]
+    expr {abs($current - 0.56) <= 0.02 * 0.56 ? "ok" : "read $current uA"}
+} -result ok
+
+test wake-spikes {the same run gives the known wake-up and READY times} -body {
+    list [near [dict get $spikes wake_us] 1.193 1e-3] [near [dict get $spikes ready_us] 3.2 1e-3]
+} -result {1 1}
+
+#==============================================================================
 # Records that must fail
 #==============================================================================
 test never-settles {a residue never within limit fails} -body {

@@ -107,7 +107,12 @@ let ivdd   = i(vvdd)
 let ivrefp = i(vvrefp)
 let ivrefn = i(vvrefn)
 let ivcm   = i(vvcm)
-linearize vin res vref c0 c1 c2 c3 c4 c5 ph1e ph2 ready vdd pd ivdd ivrefp ivrefn ivcm
-wrdata wake.txt vin res vref c0 c1 c2 c3 c4 c5 ph1e ph2 ready vdd pd ivdd ivrefp ivrefn ivcm
+* The clocked logic draws its charge from VDD in spikes shorter than the
+* 0.5 ns step of the resampled record, so the supply currents, with the
+* phase and PD that place the power-down window, are written on the
+* simulator's own time points before linearize.
+wrdata wake_supply.txt ph2 pd vdd ivdd ivrefp ivrefn ivcm
+linearize vin res vref c0 c1 c2 c3 c4 c5 ph1e ph2 ready vdd pd
+wrdata wake.txt vin res vref c0 c1 c2 c3 c4 c5 ph1e ph2 ready vdd pd
 .endc
 .end

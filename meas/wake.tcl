@@ -2,27 +2,34 @@
 # wake.tcl  Power-down current and wake-up time of the wake bench
 #------------------------------------------------------------------------------
 # Usage: tclsh meas/wake.tcl LIMIT_MV [FILE]
-# FILE defaults to wake.txt in $SIGNOFF_DIR. Exits non-zero when the record
-# can't be judged.
+# FILE defaults to wake.txt in $SIGNOFF_DIR, the record resampled on a 0.5 ns
+# grid. The supply currents are read from wake_supply.txt beside it, which
+# holds the simulator's own time points. Exits non-zero when a record can't
+# be judged.
 source [file join [file dirname [info script]] residue.tcl]
 
-proc wake_figures {path limit_mv} {
-    set want {time vin res vref c0 c1 c2 c3 c4 c5 ph1e ph2 ready vdd pd
-              ivdd ivrefp ivrefn ivcm}
-    set table [residue::read_table $path $want]
+# Release time: the one fall of PD through half of VDD in a table
+proc wake_release {table} {
     set time [dict get $table time]
     set vdd [residue::sample $time [dict get $table vdd] [lindex $time end]]
-    set half [expr {0.5 * $vdd}]
-
-    set releases [residue::crossings $time [dict get $table pd] $half fall]
+    set releases [residue::crossings $time [dict get $table pd] [expr {0.5 * $vdd}] fall]
     if {[llength $releases] != 1} {
         error "[llength $releases] PD releases in the record, one expected"
     }
-    set release [lindex $releases 0]
+    return [lindex $releases 0]
+}
 
-    # Power-down current over the last five whole periods before release
+# Power-down current: the sum of the magnitudes of the average VDD, VREFP,
+# VREFN and VCM currents over the last five whole PH2 periods before release.
+# The logic that the phases clock draws its charge in spikes shorter than the
+# 0.5 ns grid, so the average is taken over the simulator's own points.
+proc wake_pd_current {path} {
+    set table [residue::read_table $path {time ph2 pd vdd ivdd ivrefp ivrefn ivcm}]
+    set time [dict get $table time]
+    set release [wake_release $table]
+    set vdd [residue::sample $time [dict get $table vdd] [lindex $time end]]
     set edges {}
-    foreach t [residue::crossings $time [dict get $table ph2] $half rise] {
+    foreach t [residue::crossings $time [dict get $table ph2] [expr {0.5 * $vdd}] rise] {
         if {$t < $release} {
             lappend edges $t
         }
@@ -37,6 +44,21 @@ proc wake_figures {path limit_mv} {
         set average [residue::average $time [dict get $table $name] $from $to]
         set current [expr {$current + abs($average)}]
     }
+    return $current
+}
+
+proc wake_figures {path limit_mv {supply {}}} {
+    set want {time vin res vref c0 c1 c2 c3 c4 c5 ph1e ph2 ready vdd pd}
+    set table [residue::read_table $path $want]
+    if {$supply eq {}} {
+        set supply [file join [file dirname $path] wake_supply.txt]
+    }
+    set current [wake_pd_current $supply]
+
+    set time [dict get $table time]
+    set vdd [residue::sample $time [dict get $table vdd] [lindex $time end]]
+    set half [expr {0.5 * $vdd}]
+    set release [wake_release $table]
 
     # First conversion after release from which every residue stays in limit
     set records {}

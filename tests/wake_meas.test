@@ -35,6 +35,10 @@ test pd-current-reference {a reference alone is counted} -body {
     near [dict get [wake_of -currents {0.0 8.3e-5 -8.3e-5 0.0}] pd_current_ua] 166.0
 } -result 1
 
+test pd-current-spike-points {spikes on points of their own between the grid's count at their charge} -body {
+    near [dict get [wake_of -spike 40e-15] pd_current_ua] 2.0
+} -result 1
+
 #==============================================================================
 # Wake-up time
 #==============================================================================
@@ -149,6 +153,14 @@ test two-releases {two PD releases fail} -body {
 test missing-file {a missing record fails} -body {
     wake_figures [file join $work none.txt] 0.6
 } -returnCodes error -match glob -result {*missing*}
+
+test missing-supply {a record without its supply record fails} -body {
+    set folder [file join $work no_supply]
+    file mkdir $folder
+    write_wake_table [file join $folder wake.txt]
+    file delete [file join $folder wake_supply.txt]
+    wake_figures [file join $folder wake.txt] 0.6
+} -returnCodes error -match glob -result {*wake_supply.txt is missing*}
 
 test garbled {a garbled record fails} -body {
     wake_figures [file join $root tests cases stage_garbled.txt] 0.6

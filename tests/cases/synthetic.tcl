@@ -78,10 +78,14 @@ proc write_stage_table {path args} {
     close $channel
 }
 
-# write_wake_table writes a table in the wake bench's format. Options:
+# write_wake_table writes the two records of the wake bench: the resampled
+# record at path and the supply record wake_supply.txt beside it. Options:
 #   -errors {e0 e1 ...}   input-referred residue error of each conversion after
 #                         release (volts); the last value repeats to the end
 #   -currents {ivdd ivrefp ivrefn ivcm}   source currents in power-down (A)
+#   -spike Q              a triangle of charge Q (C) and 0.2 ns base on ivdd
+#                         every 100 ns from 52.1 ns, on points of its own
+#                         between those of the 0.5 ns grid (default none)
 #   -releases N           PD falls N times (default 1)
 #   -periods N            periods after release (default 12)
 # PD falls 2 ns after the PH1 rise of period 8. Sources draw 500 uA after
@@ -89,7 +93,7 @@ proc write_stage_table {path args} {
 proc write_wake_table {path args} {
     array set option {
         -errors {5e-3 2e-3 1e-4} -currents {-1.0e-6 2.0e-7 -1.0e-7 3.0e-7}
-        -releases 1 -periods 12
+        -spike 0.0 -releases 1 -periods 12
     }
     array set option $args
 
@@ -104,7 +108,10 @@ proc write_wake_table {path args} {
 
     set channel [open $path w]
     puts $channel "# Written by tests/cases/synthetic.tcl"
-    puts $channel "time vin res vref c0 c1 c2 c3 c4 c5 ph1e ph2 ready vdd pd ivdd ivrefp ivrefn ivcm"
+    puts $channel "time vin res vref c0 c1 c2 c3 c4 c5 ph1e ph2 ready vdd pd"
+    set supply [open [file join [file dirname $path] wake_supply.txt] w]
+    puts $supply "# Written by tests/cases/synthetic.tcl"
+    puts $supply "time ph2 pd vdd ivdd ivrefp ivrefn ivcm"
     set samples [expr {int($total * $period / $step)}]
     for {set i 0} {$i <= $samples} {incr i} {
         set t [expr {$i * $step}]
@@ -132,7 +139,19 @@ proc write_wake_table {path args} {
         } else {
             set currents {-5e-4 -5e-4 5e-4 -5e-4}
         }
-        puts $channel [join [list $t $vin $res $vref {*}$bits $ph1e $ph2 $ready $vdd $pd {*}$currents] " "]
+        puts $channel [join [list $t $vin $res $vref {*}$bits $ph1e $ph2 $ready $vdd $pd] " "]
+        puts $supply [join [list $t $ph2 $pd $vdd {*}$currents] " "]
+
+        # A spike between this grid point and the next, drawn from VDD
+        set start [expr {$t - fmod($t, 100e-9) + 52.1e-9}]
+        if {$option(-spike) != 0.0 && $t < $release && $start > $t && $start + 0.2e-9 < $t + $step} {
+            set peak [expr {-$option(-spike) / 0.1e-9}]
+            foreach {at extra} [list $start 0.0 [expr {$start + 0.1e-9}] $peak [expr {$start + 0.2e-9}] 0.0] {
+                puts $supply [join [list $at $ph2 $pd $vdd [expr {$ivdd + $extra}] \
+                    $ivrefp $ivrefn $ivcm] " "]
+            }
+        }
     }
     close $channel
+    close $supply
 }

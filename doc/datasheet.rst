@@ -384,13 +384,12 @@ power-down current below at every corner.
      - ss_cold
      - ff_hot
    * - Power-down current, VDD and references, phases running (µA)
-     - 0.128
-     - 0.130
-     - 0.626
+     - 0.090
+     - 0.077
+     - 0.734
 
-At the bench's tolerances the power-down current reads about 0.1 µA high. A
-one-time run at tt with tighter tolerances gave 0.020 µA against 0.128 µA,
-so these figures are pessimistic (design notes, section 4.1).
+The figures include the current that the sequencer and the phase gates draw
+from VDD while the phases run.
 
 .. figure:: wake_up.png
 

@@ -87,7 +87,7 @@ With the larger P1 chain of 1.5 the power-down current at ff_hot rose from
 P1 stays low in power-down, so the devices that make the P1 rise, 26 µm of
 pfet and 7 µm of nfet at a length of 0.15 µm, were off and leaking at 85 °C.
 Only the P1 fall is timed, so those devices are now narrow and 0.3 to
-0.35 µm long. The power-down current at ff_hot is 0.63 µA (wake bench), and
+0.35 µm long. The power-down current at ff_hot is 0.73 µA (wake bench), and
 P1B and P1T still come within 10 % of their rails 8 ns after the P1 rise at
 ss_cold (scratch run on the assembled core, extracted).
 
@@ -304,13 +304,9 @@ they agree with reltol 1e-4 and lie within 6 mV of their places. The sub-ADC
 and MDAC benches run with trtol 1 too. The offset and pedestal benches judge
 differences of a fraction of a millivolt and keep reltol 1e-4.
 
-The wake bench, compared once at tt on the same extracted core, gave the same
-wake-up time (3.593 µs) at both settings, but a power-down current of
-0.128 µA against 0.020 µA at reltol 1e-4. The current averages the spikes of
-the two clocked synchroniser flops, which the looser error control integrates
-about 0.1 µA high. The CI figure is therefore pessimistic. At ff_hot, where
-leakage of the bias generator gives 0.70 µA of the 0.71 µA, the error is
-small beside the 2 µA limit.
+The wake bench averages its power-down current over the simulator's own time
+points, because the clocked logic draws its charge in spikes shorter than the
+record's 0.5 ns step, and the tolerances do not move it.
 
 4.2 Loose abstol on floating nodes
 ----------------------------------

@@ -38,7 +38,7 @@ means that no run covers the finding so far.
      - PD is synchronised, PD_SYNC gates every phase in vs_clocks and the
        counter is clock-gated, so only the two synchroniser flops toggle.
      - wake bench, pd_current_ua with all three phases running at 2.5 MHz:
-       0.63 µA at ff_hot
+       0.73 µA at ff_hot
    * - DR2
      - high
      - Four-input StrongARM at ss_cold with the input common mode at 0.85 V:
@@ -289,7 +289,8 @@ vs_cmfb extracted and the other blocks on the schematic.
      - ≤ 0.6
      - 0.177
      - 0.169
-   * - Wake-up (µs) and power-down current (µA), wake
+   * - Wake-up (µs) and power-down current (µA, averaged on the 0.5 ns
+       record), wake
      - ≤ 4, ≤ 2
      - 3.59, 0.10
      - 3.59, 0.07
@@ -397,7 +398,8 @@ schematic. The loop gain at ±0.6 V output is held at both crossings in CI
      - ≤ 0.3
      - 0.062
      - 0.036
-   * - Wake-up (µs) and power-down current (µA), wake
+   * - Wake-up (µs) and power-down current (µA, averaged on the 0.5 ns
+       record), wake
      - ≤ 4, ≤ 2
      - 3.59, 0.10
      - 3.59, 0.07
@@ -521,3 +523,10 @@ a bench holds them, unless a row says otherwise.
        sampler, at most 0.3 mV): 0.044, 0.098 and 0.042 mV at tt,
        ss_cold and ff_hot; planted fault input_pfet_regular_vt; model
        bench, sndr_nyquist_db
+   * - RV6
+     - medium
+     - The wake bench averaged its power-down current on the 0.5 ns
+       resampled record, which caught or missed the logic's shorter charge
+       spikes: 0.626 against 0.734 µA at ff_hot.
+     - Averaged over the simulator's own time points.
+     - measurement test pd-current-spikes

@@ -39,7 +39,7 @@ The table gives the figures of the specification's rows and the project's own ro
 | Residue error referred to input | ≤ 0.6 mV | 0.231 mV | 0.283 mV (ff_hot) | stage | drawn blocks extracted |
 | Active power | ≤ 3 mW | 0.774 mW | (tt only) | stage | drawn blocks extracted |
 | Wake-up time | ≤ 4 µs | 3.59 µs | 3.59 µs (all) | wake | drawn blocks extracted |
-| Power-down current | ≤ 2 µA at ff_hot | 0.128 µA | 0.626 µA (ff_hot) | wake | drawn blocks extracted |
+| Power-down current | ≤ 2 µA at ff_hot | 0.090 µA | 0.734 µA (ff_hot) | wake | drawn blocks extracted |
 | Input-referred noise, estimate from .noise plus kT/C | ≤ 150 µV | 107 µV | 124 µV (ff_hot) | noise | drawn blocks extracted |
 | Comparator offset sigma, 40 mismatch samples | ≤ 12 mV | 7.5 mV | (tt only) | offset | comparator schematic |
 | OTA phase margin, amplify phase | ≥ 60° | 84.4° | 83.6° (ff_hot) | loop | core blocks extracted |
@@ -115,7 +115,7 @@ The project needs these tools on the PATH, as the machine image provides them: `
 
 ## Run time
 
-The stage and wake benches run at reltol 1e-3 with trtol 1 and steps of up to 10 ns. In a one-time comparison at tt, on the schematic before the core was drawn, this gave the same 33 codes as reltol 1e-4 with 0.5 ns steps, and residue errors within 0.018 mV of it. The wake bench, compared once at tt with the core extracted, gave the same wake-up time, but its power-down current reads about 0.1 µA high at these settings (0.128 against 0.020 µA), so the power-down figures in the table are pessimistic (design notes, 4.1).
+The stage and wake benches run at reltol 1e-3 with trtol 1 and steps of up to 10 ns. In a one-time comparison at tt, on the schematic before the core was drawn, this gave the same 33 codes as reltol 1e-4 with 0.5 ns steps, and residue errors within 0.018 mV of it. The wake bench, compared once at tt with the core extracted, gave the same wake-up time.
 
 In the `.ci/run` on a clean clone of commit 5971a68 (8 cores) the whole run took 1550 s of wall time and 139.4 CPU-minutes (user and system of every child, as `.ci/run` prints them), against an aim of 30 minutes and a budget of 150 CPU-minutes, so a machine with 2 cores needs at least 70 of its 120 minutes. From the times of the run folders (8 runs side by side), the six stage runs took about 52 minutes, the three model bench runs about 30, the three wake runs 10, the three sampling runs 8, the 43 offset runs 6, the 40 linearity runs 5, and the planted faults of the stage about 10, most of it the three sampling runs of the input-switch fault.
 
@@ -133,5 +133,5 @@ One stage run at tt, run alone with `signoff sim` at 2.5 MS/s on the circuits of
 | meas/ | Tcl measurement scripts run after the stage, wake, sampling and linearity benches, the model's agreement, back end and SNDR, the spectrum of the datasheet, and the deck runner of the command benches |
 | flow/ | Sequencer synthesis, CDL netlist and the stock OpenROAD flow |
 | signoff/ | The stage configuration, one configuration for the assembled core and one a drawn block, the locked limits and the pending list |
-| tests/ | tcltest files, with their cases and the planted faults |
+| tests/ | tcltest files, with their cases, the planted faults and the list of misses |
 | doc/ | Datasheet with its generated tables and plots and the Tcl scripts that make them, design review table, design notes, layout pictures, and the records of the attempts at the stage run's CPU budget (doc/attempts) |

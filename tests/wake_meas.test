@@ -70,7 +70,7 @@ test ready-time {READY eight periods after release} -body {
 # Known answer through the wake bench's record path
 #==============================================================================
 # tests/cases/wake_spikes.sp holds sources of known average in the wake
-# bench's nodes, with charge pulses of 0.2 ns between the points of the
+# bench's nodes, with charge pulses of 0.3 ns between the points of the
 # record's 0.5 ns grid. The bench's own .options line and .control block are
 # appended, ngspice runs the deck in a folder of its own, and the bench's
 # measurement reads that folder as signoff's post command does.
@@ -124,14 +124,21 @@ proc spikes_run {} {
     return $figures
 }
 
-set spikes [spikes_run]
+# One run serves both tests; a run that fails fails each of them.
+set spikes_failed [catch {spikes_run} spikes]
 
 test pd-current-spikes {charge pulses between the record's grid points count at their known 0.56 uA, within 2 %} -body {
+    if {$spikes_failed} {
+        error $spikes
+    }
     set current [dict get $spikes pd_current_ua]
     expr {abs($current - 0.56) <= 0.02 * 0.56 ? "ok" : "read $current uA"}
 } -result ok
 
 test wake-spikes {the same run gives the known wake-up and READY times} -body {
+    if {$spikes_failed} {
+        error $spikes
+    }
     list [near [dict get $spikes wake_us] 1.193 1e-3] [near [dict get $spikes ready_us] 3.2 1e-3]
 } -result {1 1}
 

@@ -225,7 +225,7 @@ comes from the model, the schematic or the extracted blocks.
 
 The benches also print figures that the tables above do not hold, and
 those are given at each corner in sections 4.1, 4.2 and 5. They are from
-the signoff run of commit 5971a68. The stage, wake, noise and pedestal
+the signoff run of commit 8cbe05a. The stage, wake, noise and pedestal
 benches simulate the assembled core vs_mdac and the comparators, ladder and
 bias generator that they hold from their extracted layouts (capacitance
 only), the loop bench simulates vs_mdac_array, vs_ota, vs_cmfb and vs_bias

@@ -117,8 +117,8 @@ means that no run covers the finding so far.
      - README: with the sub-ADC and bias extracted one stage run at tt
        takes 8.6 CPU-minutes alone, over its budget of 8 after three more
        recorded attempts, and stands in signoff/pending; the model bench
-       compares on 16 levels; CI of commit 5971a68 took 1550 s of wall time
-       and 139.4 CPU-minutes
+       compares on 16 levels; CI of commit 8cbe05a took 997 s of wall time
+       and 93.1 CPU-minutes
 
 2. Second review
 ================

@@ -31,7 +31,7 @@ VINN  ----+-|-|--|--------------------------+ |   +---------+
 
 ## Results
 
-The table gives the figures of the specification's rows and the project's own rows. Every figure comes from the `signoff run` of `.ci/run` on a clean clone of commit 5971a68, which ended in SIGNOFF PASS for the stage (signoff/valor_stage.toml), for the assembled core (signoff/vs_mdac.toml) and for each drawn block, and the last column says which netlist each figure comes from. "Drawn blocks extracted" means that every drawn block of the bench was simulated from its extracted layout (capacitance only): vs_mdac, the MDAC core drawn as one cell with its array, OTA, CMFB and the routes between them, and the comparators, the ladder and the bias generator where the bench holds them. The logic blocks were simulated from their gate netlists. "Core blocks extracted" means that vs_mdac_array, vs_ota, vs_cmfb and vs_bias were simulated from their own extracted layouts, without the routes between them, because the loop bench must open the loop between the array and the OTA and the linearity bench holds the array alone. "Comparator schematic" means that the comparator was simulated from its schematic, as the specification states the offset row, with the ladder extracted. "Model" means that the figure comes from the real-number model. signoff labels these rows "met on the schematic", because the stage configuration is of kind models and holds blocks that are not drawn; its run folders show the drawn cells taken from Magic's extraction. Later commits change only documents, which no simulation reads. The worst corner is taken over tt, ss_cold and ff_hot.
+The table gives the figures of the specification's rows and the project's own rows. Every figure comes from the `signoff run` of `.ci/run` on a clean clone of commit 8cbe05a, which ended in SIGNOFF PASS for the stage (signoff/valor_stage.toml), for the assembled core (signoff/vs_mdac.toml) and for each drawn block, and the last column says which netlist each figure comes from. "Drawn blocks extracted" means that every drawn block of the bench was simulated from its extracted layout (capacitance only): vs_mdac, the MDAC core drawn as one cell with its array, OTA, CMFB and the routes between them, and the comparators, the ladder and the bias generator where the bench holds them. The logic blocks were simulated from their gate netlists. "Core blocks extracted" means that vs_mdac_array, vs_ota, vs_cmfb and vs_bias were simulated from their own extracted layouts, without the routes between them, because the loop bench must open the loop between the array and the OTA and the linearity bench holds the array alone. "Comparator schematic" means that the comparator was simulated from its schematic, as the specification states the offset row, with the ladder extracted. "Model" means that the figure comes from the real-number model. signoff labels these rows "met on the schematic", because the stage configuration is of kind models and holds blocks that are not drawn; its run folders show the drawn cells taken from Magic's extraction. Later commits change only documents, which no simulation reads. The worst corner is taken over tt, ss_cold and ff_hot.
 
 | Row | Limit | tt | Worst (corner) | Bench | Netlist |
 |---|---|---|---|---|---|
@@ -117,7 +117,7 @@ The project needs these tools on the PATH, as the machine image provides them: `
 
 The stage and wake benches run at reltol 1e-3 with trtol 1 and steps of up to 10 ns. In a one-time comparison at tt, on the schematic before the core was drawn, this gave the same 33 codes as reltol 1e-4 with 0.5 ns steps, and residue errors within 0.018 mV of it. The wake bench, compared once at tt with the core extracted, gave the same wake-up time.
 
-In the `.ci/run` on a clean clone of commit 5971a68 (8 cores) the whole run took 1550 s of wall time and 139.4 CPU-minutes (user and system of every child, as `.ci/run` prints them), against an aim of 30 minutes and a budget of 150 CPU-minutes, so a machine with 2 cores needs at least 70 of its 120 minutes. From the times of the run folders (8 runs side by side), the six stage runs took about 52 minutes, the three model bench runs about 30, the three wake runs 10, the three sampling runs 8, the 43 offset runs 6, the 40 linearity runs 5, and the planted faults of the stage about 10, most of it the three sampling runs of the input-switch fault.
+In the `.ci/run` on a clean clone of commit 8cbe05a (8 cores, empty HOME) the whole run took 997 s of wall time and 93.1 CPU-minutes (user and system of every child, as `.ci/run` prints them), against an aim of 30 minutes and a budget of 150 CPU-minutes, so a machine with 2 cores needs at least 47 of its 120 minutes. From the times of the run folders of the run of 8cbe05a (8 runs side by side), the six stage runs took about 34 minutes, the three model bench runs about 20, the three wake runs 7, the 43 offset runs 5, the three sampling runs 4.5 and the 40 linearity runs 3, and the planted faults of the stage 160 s of wall time.
 
 One stage run at tt, run alone with `signoff sim` at 2.5 MS/s on the circuits of commit 5971a68, took 8.6 CPU-minutes against a budget of 8, where the same run with the comparators, ladder and bias on their schematics took 6.5 CPU-minutes. The extracted comparators take most of the difference, and three recorded attempts (Stage run CPU time, attempts 4 to 6, in doc/attempts) did not bring it under the budget, so it stands in signoff/pending with 8.6 CPU-minutes as its best figure.
 
